@@ -1,0 +1,39 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := lecbiquad_core lecbiquad_dac lecbiquad_replica lecbiquad_buffer
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlist cutoff test clean
+
+all: netlist cutoff
+
+# Cutoff at codes 0 and 63 of both ranges, tt, whole filter as schematic
+cutoff: netlist
+	signoff sim signoff/lecbiquad.toml ac --corner tt --out build/cutoff | grep '^ac tt'
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit line
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch) xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+	@! grep -q 'symbol not found\|IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
+
+# Every configuration is run whole; the pending list is printed first, so that what is
+# open is read beside the verdict.
+test: netlist
+	python3 -m pytest -q
+	@echo "---- signoff/pending ----"; cat signoff/pending; echo "-------------------------"
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,68 @@
+lecbiquad caps: differential capacitance of the active bank's A and B nodes
+.param vdd=1.2 code=63 range=1
+.include ../spice/lecbiquad.spice
+
+* The core alone, biased as the replica would bias it: (code + 1) units of PTAT current
+* through a copy of each bank's M0. The idle bank's copy carries nothing, so its VB sits
+* near VDD.
+vdd vdd 0 {vdd}
+vrange range 0 {vdd * range}
+.param units = {code + 1}
+bbiash vbh 0 i = range * units * 55.56n * (temper + 273.15) / 300.15
+bbiasl vbl 0 i = (1 - range) * units * 5.556n * (temper + 273.15) / 300.15
+xcopyh vbh vbh vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20
+xcopyl vbl vbl vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
+vcm cm 0 0.25
+rsp cm gp 1k
+rsn cm gn 1k
+xcore vdd 0 vbl vbh range gp gn blp bln bhp bhn alp aln ahp ahn lecbiquad_core
+xloads 0 gp gn outp outn alp aln ahp ahn blp bln bhp bhn lecbiquad_loads
+rop outp 0 1meg
+ron outn 0 1meg
+
+* Antiphase test currents, switched onto one node pair at a time.
+iahp 0 ahp dc 0 ac 0
+iahn 0 ahn dc 0 ac 0
+ibhp 0 bhp dc 0 ac 0
+ibhn 0 bhn dc 0 ac 0
+ialp 0 alp dc 0 ac 0
+ialn 0 aln dc 0 ac 0
+iblp 0 blp dc 0 ac 0
+ibln 0 bln dc 0 ac 0
+vsupplycopy rangecopy 0 {range}
+
+.control
+set num_threads=1
+op
+let high = v(rangecopy)
+* The test runs at 20 times the design cutoff of code 63, where each node is
+* capacitive to within a few percent.
+if high > 0.5
+  alter @iahp[acmag] = 1
+  alter @iahn[acmag] = -1
+  ac lin 1 500meg 500meg
+  let cap = imag(2 / (v(ahp) - v(ahn))) / (2 * pi * 500e6) * 1e12
+  echo "c_a_pf = $&cap"
+  alter @iahp[acmag] = 0
+  alter @iahn[acmag] = 0
+  alter @ibhp[acmag] = 1
+  alter @ibhn[acmag] = -1
+  ac lin 1 500meg 500meg
+  let cap = imag(2 / (v(bhp) - v(bhn))) / (2 * pi * 500e6) * 1e12
+  echo "c_b_pf = $&cap"
+else
+  alter @ialp[acmag] = 1
+  alter @ialn[acmag] = -1
+  ac lin 1 50meg 50meg
+  let cap = imag(2 / (v(alp) - v(aln))) / (2 * pi * 50e6) * 1e12
+  echo "c_a_pf = $&cap"
+  alter @ialp[acmag] = 0
+  alter @ialn[acmag] = 0
+  alter @iblp[acmag] = 1
+  alter @ibln[acmag] = -1
+  ac lin 1 50meg 50meg
+  let cap = imag(2 / (v(blp) - v(bln))) / (2 * pi * 50e6) * 1e12
+  echo "c_b_pf = $&cap"
+end
+.endc
+.end

@@ -1,0 +1,33 @@
+* Shared testbench parts: supply, PTAT reference, code pins, source and load.
+
+* SUPPLY
+* The ramp serves decks that start from power-up: they set the DC value to 0 before the
+* transient, since ngspice takes the operating point from the DC value.
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+
+* REFERENCE
+* 1 uA PTAT into IREF, with 50 MOhm of output resistance to VDD. It scales with VDD below
+* its DC value, so that a supply ramp starts from a circuit that is wholly off.
+bref vdd iref i = 1u * (temper + 273.15) / 300.15 * min(max(v(vdd), 0) / {vdd}, 1)
+rref vdd iref 50meg
+
+* CODE PINS
+* Static pins follow VDD, as a register on the same supply would.
+ed5 d5 0 vdd 0 {floor(code / 32) - 2 * floor(code / 64)}
+ed4 d4 0 vdd 0 {floor(code / 16) - 2 * floor(code / 32)}
+ed3 d3 0 vdd 0 {floor(code / 8) - 2 * floor(code / 16)}
+ed2 d2 0 vdd 0 {floor(code / 4) - 2 * floor(code / 8)}
+ed1 d1 0 vdd 0 {floor(code / 2) - 2 * floor(code / 4)}
+ed0 d0 0 vdd 0 {code - 2 * floor(code / 2)}
+erange range 0 vdd 0 {range}
+
+* SOURCE
+* 2 kOhm differential source at 0.25 V common mode; each deck drives inp and inn against cm
+vcm cm 0 0.25
+rsp inp gp 1k
+rsn inn gn 1k
+
+* FILTER AND LOAD
+xdut vdd 0 gp gn outp outn iref d5 d4 d3 d2 d1 d0 range lecbiquad
+clp outp 0 1p
+cln outn 0 1p

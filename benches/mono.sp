@@ -1,0 +1,43 @@
+lecbiquad mono: cutoff at every code of both ranges on one mismatch sample
+.param vdd=1.2 code=0 range=0 ramp=1u
+.include ../spice/lecbiquad.spice
+.include common.sp
+
+vinp inp cm dc 0 ac 0.5
+vinn inn cm dc 0 ac -0.5
+
+* The pins are stepped with alter and the circuit is never reset, so every code sees
+* the same mismatch draw; code 31 of the low range is run again at the end to show it.
+.control
+set num_threads=1
+let bank = 0
+let step = 0
+while bank < 2
+  alter erange gain = bank
+  let step = 0
+  while step < 64
+    alter ed5 gain = (floor(step / 32) - 2 * floor(step / 64))
+    alter ed4 gain = (floor(step / 16) - 2 * floor(step / 32))
+    alter ed3 gain = (floor(step / 8) - 2 * floor(step / 16))
+    alter ed2 gain = (floor(step / 4) - 2 * floor(step / 8))
+    alter ed1 gain = (floor(step / 2) - 2 * floor(step / 4))
+    alter ed0 gain = (step - 2 * floor(step / 2))
+    ac dec 10 1e3 1e9
+    set file = mono_r{$&bank}_c{$&step}.raw
+    write $file v(outp) v(outn) v(inp) v(inn)
+    let step = step + 1
+  end
+  let bank = bank + 1
+end
+
+alter erange gain = 0
+alter ed5 gain = 0
+alter ed4 gain = 1
+alter ed3 gain = 1
+alter ed2 gain = 1
+alter ed1 gain = 1
+alter ed0 gain = 1
+ac dec 10 1e3 1e9
+write mono_repeat.raw v(outp) v(outn) v(inp) v(inn)
+.endc
+.end

@@ -1,0 +1,149 @@
+"""Filter figures from sampled responses, waveforms and noise spectra."""
+import math
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+HALF_POWER_DB = 10 * math.log10(2)  # 3.0103 dB
+COHERENCE_CYCLES = 1e-3  # allowed deviation from a whole number of periods
+NOISE_POINTS_PER_DECADE = 1000
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# ---- FREQUENCY RESPONSE ----
+
+def checked_response(freq, h):
+    freq = np.asarray(freq, dtype=float)
+    h = np.asarray(h)
+    if freq.ndim != 1 or freq.shape != h.shape or len(freq) < 2:
+        raise MeasurementError(f"frequency ({freq.shape}) and response ({h.shape}) are not matching 1-D arrays")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(h))):
+        raise MeasurementError("frequency or response holds values that are not finite")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasurementError("frequencies are not positive and strictly increasing")
+    magnitude = np.abs(h)
+    if np.any(magnitude == 0):
+        raise MeasurementError("response is zero at some frequency")
+    return freq, 20 * np.log10(magnitude)
+
+
+def dc_gain_db(freq, h):
+    _, gain = checked_response(freq, h)
+    return float(gain[0])
+
+
+def cutoff_hz(freq, h):
+    freq, gain = checked_response(freq, h)
+    target = gain[0] - HALF_POWER_DB
+    below = np.flatnonzero(gain < target)
+    if len(below) == 0:
+        raise MeasurementError(f"gain never falls {HALF_POWER_DB:.4f} dB below DC up to {freq[-1]:.6g} Hz")
+
+    # log f against dB between the bracketing points
+    upper = below[0]
+    lower = upper - 1
+    fraction = (target - gain[lower]) / (gain[upper] - gain[lower])
+    log_f = np.log(freq[lower]) + fraction * (np.log(freq[upper]) - np.log(freq[lower]))
+    return float(np.exp(log_f))
+
+
+def peaking_db(freq, h):
+    _, gain = checked_response(freq, h)
+    return float(gain.max() - gain[0])
+
+
+def gain_at_db(freq, h, f):
+    freq, gain = checked_response(freq, h)
+    if not freq[0] <= f <= freq[-1]:
+        raise MeasurementError(f"{f:.6g} Hz lies outside the sweep {freq[0]:.6g} to {freq[-1]:.6g} Hz")
+    return float(np.interp(np.log(f), np.log(freq), gain))
+
+
+def attenuation_db(freq, h, f):
+    return dc_gain_db(freq, h) - gain_at_db(freq, h, f)
+
+
+# ---- TONES BY FFT ----
+
+def coherent_window(time, signal, start=None):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 4:
+        raise MeasurementError(f"time ({time.shape}) and signal ({signal.shape}) are not matching 1-D arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("time or signal holds values that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+
+    start = time[0] if start is None else float(start)
+    span = time[-1] - start
+    step = np.median(np.diff(time))
+    if start < time[0] - 1e-6 * step or span < step:
+        raise MeasurementError(f"window from {start:.6g} s does not lie within {time[0]:.6g} to {time[-1]:.6g} s")
+
+    # The end point repeats the start of the next period, so it is left out. Samples are
+    # interpolated onto the window's own uniform grid; on a linearized run they fall on it.
+    count = int(round(span / step))
+    grid = start + span * np.arange(count) / count
+    return span, np.interp(grid, time, signal)
+
+
+def tone_amplitudes(time, signal, frequencies, start=None, tolerance=COHERENCE_CYCLES):
+    span, samples = coherent_window(time, signal, start)
+    spectrum = np.fft.rfft(samples)
+    count = len(samples)
+
+    amplitudes = []
+    for frequency in frequencies:
+        cycles = frequency * span
+        whole = int(round(cycles))
+        if whole < 1 or abs(cycles - whole) > tolerance:
+            raise MeasurementError(
+                f"window of {span:.9g} s holds {cycles:.6f} periods of {frequency:.6g} Hz, not a whole number")
+        if 2 * whole >= count:
+            raise MeasurementError(f"{frequency:.6g} Hz is not below half the sample rate of the window")
+        amplitudes.append(2 * abs(spectrum[whole]) / count)
+    return np.array(amplitudes)
+
+
+def hd3_dbc(time, signal, f0, start=None):
+    fundamental, third = tone_amplitudes(time, signal, [f0, 3 * f0], start)
+    if fundamental == 0 or third == 0:
+        raise MeasurementError(f"no tone at {f0:.6g} Hz or at its third harmonic")
+    return float(20 * np.log10(third / fundamental))
+
+
+# ---- NOISE ----
+
+def integrated_noise_vrms(freq, density, f_low, f_high):
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or len(freq) < 2:
+        raise MeasurementError(f"frequency ({freq.shape}) and density ({density.shape}) are not matching 1-D arrays")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise MeasurementError("frequency or noise density holds values that are not finite")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasurementError("frequencies are not positive and strictly increasing")
+    if np.any(density <= 0):
+        raise MeasurementError("noise density is not positive at every frequency")
+    if not 0 < f_low < f_high:
+        raise MeasurementError(f"band {f_low:.6g} to {f_high:.6g} Hz is empty")
+
+    # Edges within a part per million count as covered, as ngspice rounds its sweep points.
+    slack = 1e-6
+    if f_low < freq[0] * (1 - slack) or f_high > freq[-1] * (1 + slack):
+        raise MeasurementError(
+            f"band {f_low:.6g} to {f_high:.6g} Hz is not covered by the spectrum {freq[0]:.6g} to {freq[-1]:.6g} Hz")
+    f_low = max(f_low, freq[0])
+    f_high = min(f_high, freq[-1])
+
+    # Power density is interpolated in log-log onto a dense log grid, which follows a
+    # power-law segment closely, and then integrated by trapezoids in f.
+    decades = math.log10(f_high / f_low)
+    points = max(int(math.ceil(decades * NOISE_POINTS_PER_DECADE)), 2) + 1
+    grid = np.geomspace(f_low, f_high, points)
+    power = np.exp(np.interp(np.log(grid), np.log(freq), np.log(density ** 2)))
+    return float(np.sqrt(trapezoid(power, grid)))

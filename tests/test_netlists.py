@@ -1,0 +1,69 @@
+import pathlib
+import re
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ["lecbiquad_core", "lecbiquad_dac", "lecbiquad_replica", "lecbiquad_buffer"]
+OWN = re.compile(r"^(lecbiquad\w*)$")
+
+
+def netlist(cell):
+    path = ROOT / "build" / "netlist" / f"{cell}.spice"
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run make netlist first")
+    return path.read_text()
+
+
+def instances(text):
+    for line in text.splitlines():
+        if line[:1].lower() == "x":
+            words = line.split()
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            model = [word for word in words if "=" not in word][-1]
+            yield words[0], model, values
+
+
+def microns(value):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
+    match = re.fullmatch(r"([0-9.eE+-]+)([unp]?)", value)
+    if not match:
+        raise ValueError(f"unreadable size {value}")
+    number = float(match[1])
+    return number * scale[match[2]] if match[2] else number * 1e6
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_no_multiplier_on_own_subcircuits(cell):
+    for name, model, values in instances(netlist(cell)):
+        if OWN.match(model):
+            assert "m" not in values, f"{cell}: {name} puts m= on {model}"
+        else:
+            assert values.get("m", "1") == "1", f"{cell}: {name} has m={values['m']}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_fingers_at_most_10um(cell):
+    for name, model, values in instances(netlist(cell)):
+        if model.startswith("sg13_"):
+            width = microns(values["w"]) / int(values.get("ng", "1"))
+            assert width <= 10.0 + 1e-9, f"{cell}: {name} has {width:g} um fingers"
+
+
+def test_dac_unit_area():
+    text = netlist("lecbiquad_dac")
+    unit = re.search(r"(?ms)^\.subckt lecbiquad_dac_unit .*?^\.ends", text)
+    assert unit, "no lecbiquad_dac_unit in the DAC netlist"
+    sources = [values for name, model, values in instances(unit[0]) if model == "sg13_lv_pmos"
+               and microns(values["l"]) >= 1.0]
+    assert len(sources) == 1, "the unit should hold exactly one long PMOS current source"
+    area = microns(sources[0]["w"]) * microns(sources[0]["l"])
+    assert area >= 25.0, f"DAC unit gate area {area:g} um2 is under 25 um2"
+
+
+def test_dac_unit_count():
+    text = netlist("lecbiquad_dac")
+    top = re.search(r"(?ms)^\.subckt lecbiquad_dac .*?^\.ends", text)[0]
+    outputs = [words for words in (line.split() for line in top.splitlines())
+               if words and words[-1] == "lecbiquad_dac_unit" and "IOUT" in words]
+    assert len(outputs) == 64, f"{len(outputs)} units reach IOUT, 64 expected (63 switched, one always on)"

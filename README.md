@@ -1,0 +1,77 @@
+# lecbiquad
+
+lecbiquad is a receive baseband low-pass filter for a zero-IF radio on IHP SG13G2 at 1.2 V. It is a
+fully differential second-order Butterworth filter built as a composite source-follower biquad of
+`sg13_lv_pmos` devices in weak inversion, each with its bulk on its source. A 6-bit current-steering
+DAC sets the cutoff on two ranges, 150 kHz to 2 MHz (RANGE = 0) and 1.5 MHz to 20 MHz (RANGE = 1),
+from a 1 uA PTAT reference, so the cutoff holds over temperature. The power target is 180 uW.
+
+```
+ IREF (1 uA PTAT in)   D5..D0   RANGE
+        |                 |        |
+   +----v-----------------v--------v--+  IOUT   +-------------------+
+   | lecbiquad_dac                    |-------->| lecbiquad_replica |
+   | IOUT = (code+1) Iu, Iu x10 on    |         | VBL / VBH, VBN    |
+   | RANGE                            |         +--+-----------+----+
+   +----------------------------------+            |           | VBN
+ INP, INN --> +-------------------------------------v--+        |
+              | lecbiquad_core: bank L (1x), bank H    |        |
+              | (10x), M0 / M2 / M1 a side, C1 at A,   |        |
+              | C2 at B, neutralised Cgs in bank H     |        |
+              +------------+---------------------------+        |
+                           | B nodes, taken crosswise           |
+              +------------v------------------------------------v--+
+              | 2 x lecbiquad_buffer: NMOS followers in an isolbox, |--> OUTP, OUTN
+              | sink of 9 x IOUT                                    |
+              +-----------------------------------------------------+
+```
+
+## Results
+
+Made by `signoff run signoff/lecbiquad.toml` (RESULTS_RUN). Every figure is from the schematic
+(xschem netlists with junction areas, with the n-well and wire estimates of
+`spice/lecbiquad.spice`); nothing is extracted yet. The worst value over the listed corners is
+given, with the corner where it falls.
+
+RESULTS_TABLE
+
+Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Commands
+
+```
+make          # netlists every cell and prints the cutoff at codes 0 and 63 of both ranges, tt
+make test     # pytest, then signoff run on every configuration in signoff/
+```
+
+`.ci/run` installs what these use (Debian packages and a Python venv) and calls `make test`.
+
+`signoff` is a tool the project needs: it is the project's sign-off and judges every row of
+`signoff/lecbiquad.limits.toml` over the corners. Only a last line of SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells `lecbiquad_core`, `lecbiquad_dac` (with its unit and inverter), `lecbiquad_replica`, `lecbiquad_buffer` |
+| `spice/` | hand-written top level `lecbiquad` and the parasitic estimates |
+| `benches/` | ngspice testbenches of the sign-off rows, the block benches in `blocks/` and the device characterisation in `characterise/` |
+| `lecbiquad/` | measurements (cutoff, peaking, HD3 by FFT, integrated noise) and the bench post-processing |
+| `tests/` | pytest cases, and the planted faults in `faults/` |
+| `doc/` | design notes and the design review table |
+
+Netlists are written by `make` into `build/netlist/` and never committed. Raw files are read with
+spicelib's `RawRead`, wrapped with checks of our own on size, point count and values, so that a
+truncated or garbled file fails with its name.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | in | differential input, 0.25 V common mode |
+| OUTP, OUTN | out | differential output, 1 pF load each |
+| IREF | in | 1 uA PTAT reference current, into the pin |
+| D5..D0 | in | static code, 0 to 63 |
+| RANGE | in | static, 0 for 150 kHz to 2 MHz, 1 for 1.5 to 20 MHz |
