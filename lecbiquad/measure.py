@@ -15,15 +15,21 @@ class MeasurementError(ValueError):
 
 # ---- FREQUENCY RESPONSE ----
 
-def checked_response(freq, h):
+def checked_sweep(freq, values, what):
+    """Frequency and values as arrays, or an error naming what is wrong with them."""
     freq = np.asarray(freq, dtype=float)
-    h = np.asarray(h)
-    if freq.ndim != 1 or freq.shape != h.shape or len(freq) < 2:
-        raise MeasurementError(f"frequency ({freq.shape}) and response ({h.shape}) are not matching 1-D arrays")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(h))):
-        raise MeasurementError("frequency or response holds values that are not finite")
+    values = np.asarray(values)
+    if freq.ndim != 1 or freq.shape != values.shape or len(freq) < 2:
+        raise MeasurementError(f"frequency ({freq.shape}) and {what} ({values.shape}) are not matching 1-D arrays")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))):
+        raise MeasurementError(f"frequency or {what} holds values that are not finite")
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise MeasurementError("frequencies are not positive and strictly increasing")
+    return freq, values
+
+
+def checked_response(freq, h):
+    freq, h = checked_sweep(freq, h, "response")
     magnitude = np.abs(h)
     if np.any(magnitude == 0):
         raise MeasurementError("response is zero at some frequency")
@@ -119,14 +125,7 @@ def hd3_dbc(time, signal, f0, start=None):
 # ---- NOISE ----
 
 def integrated_noise_vrms(freq, density, f_low, f_high):
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if freq.ndim != 1 or freq.shape != density.shape or len(freq) < 2:
-        raise MeasurementError(f"frequency ({freq.shape}) and density ({density.shape}) are not matching 1-D arrays")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
-        raise MeasurementError("frequency or noise density holds values that are not finite")
-    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise MeasurementError("frequencies are not positive and strictly increasing")
+    freq, density = checked_sweep(freq, np.asarray(density, dtype=float), "noise density")
     if np.any(density <= 0):
         raise MeasurementError("noise density is not positive at every frequency")
     if not 0 < f_low < f_high:

@@ -28,12 +28,38 @@ from a 1 uA PTAT reference, so the cutoff holds over temperature. The power targ
 
 ## Results
 
-Made by `signoff run signoff/lecbiquad.toml` (RESULTS_RUN). Every figure is from the schematic
-(xschem netlists with junction areas, with the n-well and wire estimates of
-`spice/lecbiquad.spice`); nothing is extracted yet. The worst value over the listed corners is
-given, with the corner where it falls.
+Made by the whole `signoff run signoff/lecbiquad.toml` inside `.ci/run`, on a clean clone with an
+empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed samples at each corner).
+Every figure is from the schematic (xschem netlists with junction areas, plus the n-well and wire
+estimates of `spice/lecbiquad.spice`); nothing is extracted yet. The worst value over the corners
+is given, with the place where it falls. The verdict of that run was SIGNOFF OPEN.
 
-RESULTS_TABLE
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| fc_low_code0 | at most 150 kHz | 54.3 kHz | fast_hot | met, schematic |
+| fc_low_code63 | at least 2 MHz | 2.24 MHz | slow_cold | met, schematic |
+| fc_high_code0 | at most 1.5 MHz | 495 kHz | fast_hot | met, schematic |
+| fc_high_code63 | at least 20 MHz | 21.7 MHz | slow_cold | met, schematic |
+| monotonic | 0 reversals of 126 | 0 | every sample | met, schematic |
+| msb_step | 0.5 to 1.5 LSB (3 sigma) | 0.618 to 1.439 LSB | fast_hot | met, schematic |
+| dc_gain | -3.0 to 0 dB | -3.62 dB | fast_hot, code 0, low range | missed, schematic (pending) |
+| peaking | at most 1.0 dB | 0.024 dB | slow_cold, code 0, low range | met, schematic |
+| hd3 | at most -40 dBc | -64.2 dBc | slow_cold | met, schematic |
+| noise | at most 300 uVrms | 178 uVrms | fast_hot | met, schematic |
+| power | at most 180 uW | 96.4 uW | tt | met, schematic |
+| saturation | at least 0 mV | -31.6 mV | slow_cold, code 63 | missed, schematic (pending) |
+| function_pass_tt | -3.0 to 0 dB | -0.73 dB | tt | met, schematic |
+| function_reject_tt | at least 15 dB | 29.5 dB | tt | met, schematic |
+| function_pass | -3.0 to 0 dB | -0.83 to -0.73 dB | all three corners | met, schematic |
+| function_reject | at least 15 dB | 29.3 dB | fast_hot | met, schematic |
+| model_fc | at most 5 % | none | | no model yet (pending) |
+| drift (stretch) | within 15 % | -2.06 % | slow_cold, low range | met, schematic |
+| stopband_10fc (own row) | at least 34 dB | 45.5 dB | fast_hot, code 0, high range | met, schematic |
+| node_a_total (own row) | 0.75 to 1.25 pF | 0.775 pF | fast_hot, low range | met, schematic |
+| node_b_total (own row) | 0.375 to 0.625 pF | 0.440 pF | fast_hot, low range | met, schematic |
+
+The cutoff at tt, from the same run: 43.5 kHz and 2.61 MHz at codes 0 and 63 of the low range,
+410 kHz and 24.7 MHz on the high range.
 
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
