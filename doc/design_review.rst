@@ -58,7 +58,8 @@ row stays in ``signoff/pending``.
        mismatch again for each code.
      - ``mono`` steps the pin sources with ``alter`` and no ``reset``, and runs code 31 again at
        the end.
-     - ``monotonic``; ``mono.repeat_pct``, which must print 0.
+     - ``monotonic``; ``mono.repeat_pct``, the change of the code-31 repeat, printed by every
+       sample (0 in all 60 samples of the release run).
    * - 7
      - major
      - Device probes void the saturation and model runs on the extracted core, whose devices
