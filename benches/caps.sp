@@ -7,6 +7,12 @@ lecbiquad caps: differential capacitance of the active bank's A and B nodes
 * near VDD.
 vdd vdd 0 {vdd}
 vrange range 0 {vdd * range}
+vd5 d5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+vd4 d4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vd3 d3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vd2 d2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vd1 d1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vd0 d0 0 {vdd * (code - 2 * floor(code / 2))}
 .param units = {code + 1}
 bbiash vbh 0 i = range * units * 55.56n * (temper + 273.15) / 300.15
 bbiasl vbl 0 i = (1 - range) * units * 5.556n * (temper + 273.15) / 300.15
@@ -15,7 +21,7 @@ xcopyl vbl vbl vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
 vcm cm 0 0.25
 rsp cm gp 1k
 rsn cm gn 1k
-xcore vdd 0 vbl vbh range gp gn blp bln bhp bhn alp aln ahp ahn lecbiquad_core
+xcore vdd 0 vbl vbh range d5 d4 d3 d2 d1 d0 gp gn blp bln bhp bhn alp aln ahp ahn lecbiquad_core
 xloads 0 gp gn outp outn alp aln ahp ahn blp bln bhp bhn lecbiquad_loads
 rop outp 0 1meg
 ron outn 0 1meg

@@ -5,7 +5,7 @@
 * BLOCKS
 xdac VDD VSS IREF D5 D4 D3 D2 D1 D0 RANGE IOUT lecbiquad_dac
 xreplica VDD VSS IOUT RANGE VBL VBH VBN lecbiquad_replica
-xcore VDD VSS VBL VBH RANGE INP INN BLP BLN BHP BHN ALP ALN AHP AHN lecbiquad_core
+xcore VDD VSS VBL VBH RANGE D5 D4 D3 D2 D1 D0 INP INN BLP BLN BHP BHN ALP ALN AHP AHN lecbiquad_core
 
 * Outputs are taken crosswise: the core inverts in differential mode.
 xbufp VDD VSS BLN BHN OUTP VBN lecbiquad_buffer

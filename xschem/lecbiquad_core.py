@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Writes lecbiquad_core.sch, the biquad core, from the size table below."""
+import pathlib
+
+# SIZES
+# Each entry: (w um, l um, ng, reason). Widths of M2 and the switches are per unit finger.
+BANKS = {
+    "H": {
+        "range": "RANGE = 1",
+        "clamp_gate": "RANGEB",
+        "m0": (200, 0.5, 20, "L 0.5 um: weak inversion at code 63, VSDsat 4 UT"),
+        "m1": (380, 0.18, 38, "width goes to M1: VSG1 + VSG2 hangs on W1 W2, Cgs1 is neutralised"),
+        "m2": (2.2, 0.18, 1, "64 units of 2.2 um: VSG2 near 6 UT at fast_hot, every code"),
+        "switch": (0.5, 0.13, 1, "a few mV at 64 nA per unit, fast_hot"),
+        "c1": (0, "devices alone fill A"),
+        "c2": (6, "B total near 0.5 pF for Q of 0.71 at code 63"),
+        "cn1": (8, "cancels Cgs1, bottom plate on the opposite input"),
+        "cn2": (3, "cancels Cgs2 of M2"),
+    },
+    "L": {
+        "range": "RANGE = 0",
+        "clamp_gate": "RANGE",
+        "m0": (20, 0.5, 2, "a tenth of bank H: same density at a tenth of the current"),
+        "m1": (60, 0.18, 6, "twice a tenth of M1H: headroom, MIM pays for it"),
+        "m2": (0.4, 0.18, 1, "64 units of 0.4 um, near the least width"),
+        "switch": (0.15, 0.13, 1, "least size, 6 nA per unit"),
+        "c1": (28, "A total near 0.9 pF"),
+        "c2": (14, "B total near 0.45 pF"),
+        "cn1": (0, "Cgs1 is 1 % of the node"),
+        "cn2": (0, "Cgs2 is 1 % of the node"),
+    },
+}
+MIM_UNIT = (4.2, "26.5 fF, one unit for every MIM of the core")
+INVERTER = {"p": (0.3, 0.13), "n": (0.15, 0.13)}
+SEGMENTS = [1, 1, 2, 4, 8, 16, 32]  # base segment, then bits 0 to 5
+
+PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VBL"), ("ipin", "VBH"), ("ipin", "RANGE"),
+         ("ipin", "D5"), ("ipin", "D4"), ("ipin", "D3"), ("ipin", "D2"), ("ipin", "D1"), ("ipin", "D0"),
+         ("ipin", "INP"), ("ipin", "INN"), ("opin", "BLP"), ("opin", "BLN"), ("opin", "BHP"), ("opin", "BHN"),
+         ("iopin", "ALP"), ("iopin", "ALN"), ("iopin", "AHP"), ("iopin", "AHN")]
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.labels = 0
+
+    def text(self, x, y, words, size=0.2):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    def label(self, x, y, net):
+        self.labels += 1
+        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
+
+    def mos(self, x, y, kind, name, size, gate, top, bulk, bottom, note=""):
+        w, l, ng = size[:3]
+        model = f"sg13_{kind}"
+        self.lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} l={l:g}u w={w:g}u ng={ng} "
+                          f"m=1 model={model} spiceprefix=X}}")
+        self.label(x - 20, y, gate)
+        self.label(x + 20, y - 30, top)
+        self.label(x + 20, y, bulk)
+        self.label(x + 20, y + 30, bottom)
+        if note:
+            self.text(x + 40, y - 30, note)
+
+    def mim(self, x, y, name, count, plus, minus, note=""):
+        if count == 0:
+            return
+        side = MIM_UNIT[0]
+        array = f"[{count - 1}:0]" if count > 1 else ""
+        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name}{array} model=cap_cmim "
+                          f"w={side:g}e-6 l={side:g}e-6 m=1 spiceprefix=X}}")
+        self.label(x, y - 30, plus)
+        self.label(x, y + 30, minus)
+        if note:
+            self.text(x + 20, y - 10, note)
+
+
+def pmos_units(size, units):
+    w, l, _, *_ = size
+    return (w * units, l, units)
+
+
+def draw_side(sheet, bank, side, x, y):
+    spec = BANKS[bank]
+    other = "N" if side == "P" else "P"
+    a, b, a_other = f"A{bank}{side}", f"B{bank}{side}", f"A{bank}{other}"
+    into = f"IN{side}"
+    into_other = f"IN{other}"
+    first = side == "P"
+
+    sheet.mos(x, y, "lv_pmos", f"M0{bank}{side}", spec["m0"], f"VB{bank}", "VDD", "VDD", b,
+              spec["m0"][3] if first else f"as M0{bank}P")
+    sheet.mos(x, y + 150, "lv_pmos", f"M1{bank}{side}", spec["m1"], into, a, a, "VSS",
+              spec["m1"][3] if first else f"as M1{bank}P")
+
+    # M2 SEGMENTS
+    for k, units in enumerate(SEGMENTS):
+        column = x + 300 + 200 * k
+        drain = a if k == 0 else f"D{bank}{side}{k}"
+        note = (spec["m2"][3] if first else "") if k == 0 else ""
+        sheet.mos(column, y, "lv_pmos", f"M2{bank}{side}{k}", pmos_units(spec["m2"], units), a_other, b, b,
+                  drain, note)
+        if k:
+            sheet.mos(column, y + 150, "lv_pmos", f"SW{bank}{side}{k}", pmos_units(spec["switch"], units),
+                      f"DB{k - 1}", drain, drain, a, (spec["switch"][3] if first and k == 1 else ""))
+
+    # CAPACITORS
+    column = x + 1800
+    sheet.mim(column, y, f"C1{bank}{side}", spec["c1"][0], a, "VSS", spec["c1"][1] if first else "")
+    sheet.mim(column, y + 150, f"C2{bank}{side}", spec["c2"][0], b, "VSS", spec["c2"][1] if first else "")
+    sheet.mim(column, y + 300, f"CN1{bank}{side}", spec["cn1"][0], a, into_other, spec["cn1"][1] if first else "")
+    sheet.mim(column, y + 450, f"CN2{bank}{side}", spec["cn2"][0], b, a, spec["cn2"][1] if first else "")
+
+
+def main():
+    sheet = Sheet()
+    sheet.text(-400, -420, "PORTS", 0.4)
+    for number, (kind, net) in enumerate(PORTS):
+        sheet.lines.append(f"C {{devices/{kind}.sym}} -380 {-360 + 30 * number} 0 0 {{name=p{number + 1} lab={net}}}")
+    sheet.text(-400, 280, "A ports only carry the n-well estimate of the level above")
+    sheet.text(-400, 310, f"Written by lecbiquad_core.py from its size table: edit the script, not this file")
+
+    for row, bank in enumerate(BANKS):
+        top = -300 + 1400 * row
+        sheet.text(100, top - 120, f"BANK {bank} ({BANKS[bank]['range']})", 0.4)
+        draw_side(sheet, bank, "P", 100, top)
+        draw_side(sheet, bank, "N", 100, top + 650)
+    sheet.text(1900, -420, f"MIM unit {MIM_UNIT[0]:g} x {MIM_UNIT[0]:g} um: {MIM_UNIT[1]}")
+
+    # BIT INVERTERS
+    x = 2700
+    sheet.text(x, -420, "BIT INVERTERS AND BANK SELECT", 0.4)
+    for bit in range(6):
+        y = -300 + 300 * bit
+        sheet.mos(x, y, "lv_pmos", f"MBP{bit}", (*INVERTER["p"], 1), f"D{bit}", "VDD", "VDD", f"DB{bit}",
+                  "least size: static" if bit == 0 else "")
+        sheet.mos(x, y + 120, "lv_nmos", f"MBN{bit}", (*INVERTER["n"], 1), f"D{bit}", f"DB{bit}", "VSS", "VSS")
+
+    # BANK SELECT
+    y = 1600
+    sheet.mos(x, y, "lv_pmos", "MSELP", (0.5, 0.13, 1), "RANGE", "VDD", "VDD", "RANGEB", "static inverter, least size")
+    sheet.mos(x, y + 120, "lv_nmos", "MSELN", (0.3, 0.13, 1), "RANGE", "RANGEB", "VSS", "VSS")
+    clamps = [(node, bank, side) for node in "BA" for bank in "HL" for side in "PN"]
+    for number, (node, bank, side) in enumerate(clamps):
+        y_clamp = y + 300 + 150 * number
+        name = f"MCLAMP{bank}{side}" if node == "B" else f"MCLAMPA{bank}{side}"
+        sheet.lines.append(f"C {{sg13g2_pr/sg13_hv_nmos.sym}} {x} {y_clamp} 0 0 "
+                           f"{{name={name} l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}}")
+        sheet.label(x - 20, y_clamp, BANKS[bank]["clamp_gate"])
+        sheet.label(x + 20, y_clamp - 30, f"{node}{bank}{side}")
+        sheet.label(x + 20, y_clamp, "VSS")
+        sheet.label(x + 20, y_clamp + 30, "VSS")
+    sheet.text(x + 40, y + 270, "thick oxide: 2 pA off at fast_hot against 0.2 nA thin, beside 6 nA of code 0")
+    sheet.text(x + 40, y + 870, "A clamps: the idle bank's A nodes would float on leakage alone")
+
+    path = pathlib.Path(__file__).with_suffix(".sch")
+    path.write_text("\n".join(sheet.lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
