@@ -8,6 +8,8 @@ vinn inn cm dc 0 ac -0.5
 
 * The pins are stepped with alter and the circuit is never reset, so every code sees
 * the same mismatch draw; code 31 of the low range is run again at the end to show it.
+* 50 points a decade: the MSB step is 3 % of fc, and straight-line interpolation on the
+* 10 a decade grid moved a cutoff by up to 1.3 % with its place between grid points.
 .control
 set num_threads=1
 let bank = 0
@@ -22,7 +24,7 @@ while bank < 2
     alter ed2 gain = (floor(step / 4) - 2 * floor(step / 8))
     alter ed1 gain = (floor(step / 2) - 2 * floor(step / 4))
     alter ed0 gain = (step - 2 * floor(step / 2))
-    ac dec 10 1e3 1e9
+    ac dec 50 1e3 1e8
     set file = mono_r{$&bank}_c{$&step}.raw
     write $file v(outp) v(outn) v(inp) v(inn)
     let step = step + 1
@@ -37,7 +39,7 @@ alter ed3 gain = 1
 alter ed2 gain = 1
 alter ed1 gain = 1
 alter ed0 gain = 1
-ac dec 10 1e3 1e9
+ac dec 50 1e3 1e8
 write mono_repeat.raw v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

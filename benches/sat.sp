@@ -11,8 +11,42 @@ vrangecopy rangecopy 0 {range}
 
 .control
 set num_threads=1
+
+* M2 AT REST
+* In common mode M2 is a diode, so VSG2 = VSD2 up to the drop of the segment switch; at
+* code 32 and above the 32-unit segment is on and its drain is read, below it the base's.
+* Loop values live in the constant plot, so that each op's new plot still sees them.
+let high = 0
+let msb = 0
 let worst = 1
 let peak = 0
+op
+let high = v(range) > v(vdd) / 2
+let msb = v(codecopy) > 31.5
+if high
+  let vsg2 = v(xdut.bhp) - v(xdut.ahn)
+  let drain = v(xdut.ahp)
+  if msb
+    let drain = v(xdut.xcore.dhp6)
+  end
+  let vsd2 = v(xdut.bhp) - drain
+  let switch = drain - v(xdut.ahp)
+else
+  let vsg2 = v(xdut.blp) - v(xdut.aln)
+  let drain = v(xdut.alp)
+  if msb
+    let drain = v(xdut.xcore.dlp6)
+  end
+  let vsd2 = v(xdut.blp) - drain
+  let switch = drain - v(xdut.alp)
+end
+let vsg2 = vsg2 * 1000
+let vsd2 = vsd2 * 1000
+let switch = switch * 1000
+echo "vsg2_mv = $&vsg2"
+echo "vsd2_mv = $&vsd2"
+echo "switch_mv = $&switch"
+
 while peak < 2
   let swing = 25m * (1 - 2 * peak)
   alter vinp dc = swing
@@ -20,18 +54,29 @@ while peak < 2
   op
   let ut = 8.617333e-5 * (v(celsius) + 273.15)
   let supply = v(vdd)
-  if v(range) > supply / 2
+  if high
     let ap = v(xdut.ahp)
     let an = v(xdut.ahn)
     let bp = v(xdut.bhp)
     let bn = v(xdut.bhn)
+    let dp = ap
+    let dn = an
+    if msb
+      let dp = v(xdut.xcore.dhp6)
+      let dn = v(xdut.xcore.dhn6)
+    end
   else
     let ap = v(xdut.alp)
     let an = v(xdut.aln)
     let bp = v(xdut.blp)
     let bn = v(xdut.bln)
+    let dp = ap
+    let dn = an
+    if msb
+      let dp = v(xdut.xcore.dlp6)
+      let dn = v(xdut.xcore.dln6)
+    end
   end
-
 * Every core device runs below IC 0.1 (under 11 nA per square against Ispec near
 * 170 nA per square at slow_cold), so VDSsat is 4 UT there. The buffer sink (hv NMOS,
 * 90 squares, Ispec near 175 nA per square) and the DAC unit (1/30 square at Iu) take
@@ -51,8 +96,8 @@ while peak < 2
   let margins = vector(9)
   let margins[0] = supply - bp - vdssat
   let margins[1] = supply - bn - vdssat
-  let margins[2] = bp - ap - vdssat
-  let margins[3] = bn - an - vdssat
+  let margins[2] = bp - dp - vdssat
+  let margins[3] = bn - dn - vdssat
   let margins[4] = ap - vdssat
   let margins[5] = an - vdssat
   let margins[6] = v(outp) - sinksat

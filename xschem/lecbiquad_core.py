@@ -22,7 +22,7 @@ BANKS = {
         "clamp_gate": "RANGE",
         "m0": (20, 0.5, 2, "a tenth of bank H: same density at a tenth of the current"),
         "m1": (60, 0.18, 6, "twice a tenth of M1H: headroom, MIM pays for it"),
-        "m2": (0.4, 0.18, 1, "64 units of 0.4 um, near the least width"),
+        "m2": (0.3, 0.18, 1, "64 units of 0.3 um, near the least width"),
         "switch": (0.15, 0.13, 1, "least size, 6 nA per unit"),
         "c1": (28, "A total near 0.9 pF"),
         "c2": (14, "B total near 0.45 pF"),

@@ -219,13 +219,13 @@ C {devices/lab_pin.sym} 120 1220 0 0 {name=l138 lab=ALP}
 C {devices/lab_pin.sym} 120 1250 0 0 {name=l139 lab=ALP}
 C {devices/lab_pin.sym} 120 1280 0 0 {name=l140 lab=VSS}
 T {twice a tenth of M1H: headroom, MIM pays for it} 140 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1100 0 0 {name=M2LP0 l=0.18u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1100 0 0 {name=M2LP0 l=0.18u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 1100 0 0 {name=l141 lab=ALN}
 C {devices/lab_pin.sym} 420 1070 0 0 {name=l142 lab=BLP}
 C {devices/lab_pin.sym} 420 1100 0 0 {name=l143 lab=BLP}
 C {devices/lab_pin.sym} 420 1130 0 0 {name=l144 lab=ALP}
-T {64 units of 0.4 um, near the least width} 440 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=M2LP1 l=0.18u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {64 units of 0.3 um, near the least width} 440 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=M2LP1 l=0.18u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 1100 0 0 {name=l145 lab=ALN}
 C {devices/lab_pin.sym} 620 1070 0 0 {name=l146 lab=BLP}
 C {devices/lab_pin.sym} 620 1100 0 0 {name=l147 lab=BLP}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 620 1220 0 0 {name=l150 lab=DLP1}
 C {devices/lab_pin.sym} 620 1250 0 0 {name=l151 lab=DLP1}
 C {devices/lab_pin.sym} 620 1280 0 0 {name=l152 lab=ALP}
 T {least size, 6 nA per unit} 640 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1100 0 0 {name=M2LP2 l=0.18u w=0.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1100 0 0 {name=M2LP2 l=0.18u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l153 lab=ALN}
 C {devices/lab_pin.sym} 820 1070 0 0 {name=l154 lab=BLP}
 C {devices/lab_pin.sym} 820 1100 0 0 {name=l155 lab=BLP}
@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} 780 1250 0 0 {name=l157 lab=DB1}
 C {devices/lab_pin.sym} 820 1220 0 0 {name=l158 lab=DLP2}
 C {devices/lab_pin.sym} 820 1250 0 0 {name=l159 lab=DLP2}
 C {devices/lab_pin.sym} 820 1280 0 0 {name=l160 lab=ALP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=M2LP3 l=0.18u w=1.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1100 0 0 {name=M2LP3 l=0.18u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1100 0 0 {name=l161 lab=ALN}
 C {devices/lab_pin.sym} 1020 1070 0 0 {name=l162 lab=BLP}
 C {devices/lab_pin.sym} 1020 1100 0 0 {name=l163 lab=BLP}
@@ -256,7 +256,7 @@ C {devices/lab_pin.sym} 980 1250 0 0 {name=l165 lab=DB2}
 C {devices/lab_pin.sym} 1020 1220 0 0 {name=l166 lab=DLP3}
 C {devices/lab_pin.sym} 1020 1250 0 0 {name=l167 lab=DLP3}
 C {devices/lab_pin.sym} 1020 1280 0 0 {name=l168 lab=ALP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=M2LP4 l=0.18u w=3.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=M2LP4 l=0.18u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1100 0 0 {name=l169 lab=ALN}
 C {devices/lab_pin.sym} 1220 1070 0 0 {name=l170 lab=BLP}
 C {devices/lab_pin.sym} 1220 1100 0 0 {name=l171 lab=BLP}
@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 1180 1250 0 0 {name=l173 lab=DB3}
 C {devices/lab_pin.sym} 1220 1220 0 0 {name=l174 lab=DLP4}
 C {devices/lab_pin.sym} 1220 1250 0 0 {name=l175 lab=DLP4}
 C {devices/lab_pin.sym} 1220 1280 0 0 {name=l176 lab=ALP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 0 0 {name=M2LP5 l=0.18u w=6.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 0 0 {name=M2LP5 l=0.18u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1100 0 0 {name=l177 lab=ALN}
 C {devices/lab_pin.sym} 1420 1070 0 0 {name=l178 lab=BLP}
 C {devices/lab_pin.sym} 1420 1100 0 0 {name=l179 lab=BLP}
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 1380 1250 0 0 {name=l181 lab=DB4}
 C {devices/lab_pin.sym} 1420 1220 0 0 {name=l182 lab=DLP5}
 C {devices/lab_pin.sym} 1420 1250 0 0 {name=l183 lab=DLP5}
 C {devices/lab_pin.sym} 1420 1280 0 0 {name=l184 lab=ALP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1100 0 0 {name=M2LP6 l=0.18u w=12.8u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1100 0 0 {name=M2LP6 l=0.18u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1100 0 0 {name=l185 lab=ALN}
 C {devices/lab_pin.sym} 1620 1070 0 0 {name=l186 lab=BLP}
 C {devices/lab_pin.sym} 1620 1100 0 0 {name=l187 lab=BLP}
@@ -306,12 +306,12 @@ C {devices/lab_pin.sym} 120 1870 0 0 {name=l202 lab=ALN}
 C {devices/lab_pin.sym} 120 1900 0 0 {name=l203 lab=ALN}
 C {devices/lab_pin.sym} 120 1930 0 0 {name=l204 lab=VSS}
 T {as M1LP} 140 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1750 0 0 {name=M2LN0 l=0.18u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1750 0 0 {name=M2LN0 l=0.18u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 1750 0 0 {name=l205 lab=ALP}
 C {devices/lab_pin.sym} 420 1720 0 0 {name=l206 lab=BLN}
 C {devices/lab_pin.sym} 420 1750 0 0 {name=l207 lab=BLN}
 C {devices/lab_pin.sym} 420 1780 0 0 {name=l208 lab=ALN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1750 0 0 {name=M2LN1 l=0.18u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1750 0 0 {name=M2LN1 l=0.18u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 1750 0 0 {name=l209 lab=ALP}
 C {devices/lab_pin.sym} 620 1720 0 0 {name=l210 lab=BLN}
 C {devices/lab_pin.sym} 620 1750 0 0 {name=l211 lab=BLN}
@@ -321,7 +321,7 @@ C {devices/lab_pin.sym} 580 1900 0 0 {name=l213 lab=DB0}
 C {devices/lab_pin.sym} 620 1870 0 0 {name=l214 lab=DLN1}
 C {devices/lab_pin.sym} 620 1900 0 0 {name=l215 lab=DLN1}
 C {devices/lab_pin.sym} 620 1930 0 0 {name=l216 lab=ALN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1750 0 0 {name=M2LN2 l=0.18u w=0.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1750 0 0 {name=M2LN2 l=0.18u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 1750 0 0 {name=l217 lab=ALP}
 C {devices/lab_pin.sym} 820 1720 0 0 {name=l218 lab=BLN}
 C {devices/lab_pin.sym} 820 1750 0 0 {name=l219 lab=BLN}
@@ -331,7 +331,7 @@ C {devices/lab_pin.sym} 780 1900 0 0 {name=l221 lab=DB1}
 C {devices/lab_pin.sym} 820 1870 0 0 {name=l222 lab=DLN2}
 C {devices/lab_pin.sym} 820 1900 0 0 {name=l223 lab=DLN2}
 C {devices/lab_pin.sym} 820 1930 0 0 {name=l224 lab=ALN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1750 0 0 {name=M2LN3 l=0.18u w=1.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1750 0 0 {name=M2LN3 l=0.18u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1750 0 0 {name=l225 lab=ALP}
 C {devices/lab_pin.sym} 1020 1720 0 0 {name=l226 lab=BLN}
 C {devices/lab_pin.sym} 1020 1750 0 0 {name=l227 lab=BLN}
@@ -341,7 +341,7 @@ C {devices/lab_pin.sym} 980 1900 0 0 {name=l229 lab=DB2}
 C {devices/lab_pin.sym} 1020 1870 0 0 {name=l230 lab=DLN3}
 C {devices/lab_pin.sym} 1020 1900 0 0 {name=l231 lab=DLN3}
 C {devices/lab_pin.sym} 1020 1930 0 0 {name=l232 lab=ALN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1750 0 0 {name=M2LN4 l=0.18u w=3.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1750 0 0 {name=M2LN4 l=0.18u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1750 0 0 {name=l233 lab=ALP}
 C {devices/lab_pin.sym} 1220 1720 0 0 {name=l234 lab=BLN}
 C {devices/lab_pin.sym} 1220 1750 0 0 {name=l235 lab=BLN}
@@ -351,7 +351,7 @@ C {devices/lab_pin.sym} 1180 1900 0 0 {name=l237 lab=DB3}
 C {devices/lab_pin.sym} 1220 1870 0 0 {name=l238 lab=DLN4}
 C {devices/lab_pin.sym} 1220 1900 0 0 {name=l239 lab=DLN4}
 C {devices/lab_pin.sym} 1220 1930 0 0 {name=l240 lab=ALN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1750 0 0 {name=M2LN5 l=0.18u w=6.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1750 0 0 {name=M2LN5 l=0.18u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1750 0 0 {name=l241 lab=ALP}
 C {devices/lab_pin.sym} 1420 1720 0 0 {name=l242 lab=BLN}
 C {devices/lab_pin.sym} 1420 1750 0 0 {name=l243 lab=BLN}
@@ -361,7 +361,7 @@ C {devices/lab_pin.sym} 1380 1900 0 0 {name=l245 lab=DB4}
 C {devices/lab_pin.sym} 1420 1870 0 0 {name=l246 lab=DLN5}
 C {devices/lab_pin.sym} 1420 1900 0 0 {name=l247 lab=DLN5}
 C {devices/lab_pin.sym} 1420 1930 0 0 {name=l248 lab=ALN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1750 0 0 {name=M2LN6 l=0.18u w=12.8u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1750 0 0 {name=M2LN6 l=0.18u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1750 0 0 {name=l249 lab=ALP}
 C {devices/lab_pin.sym} 1620 1720 0 0 {name=l250 lab=BLN}
 C {devices/lab_pin.sym} 1620 1750 0 0 {name=l251 lab=BLN}
