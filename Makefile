@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist cutoff test clean
+.PHONY: all netlist cutoff test crossings clean
 
 all: netlist cutoff
 
@@ -34,6 +34,10 @@ test: netlist
 	python3 -m pytest -q
 	@echo "---- signoff/pending ----"; cat signoff/pending; echo "-------------------------"
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Crossings of supply, temperature and passives, outside CI; results go to doc/design_notes.rst
+crossings: netlist
+	signoff run crossings/lecbiquad_crossings.toml -v --out build/crossings
 
 clean:
 	rm -rf build
