@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist cutoff test crossings clean
+.PHONY: all netlist cutoff test crossings layout layout-png clean
 
 all: netlist cutoff
 
@@ -28,9 +28,24 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch) xschem
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'symbol not found\|IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
 
+# Layout of the core, drawn by Magic with the netlist's sizes. Magic exits 0 after a script
+# error, so the GDS is removed first and must be there afterwards.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/lecbiquad_core.gds
+
+build/layout/lecbiquad_core.gds: layout/lecbiquad_core.tcl build/netlist/lecbiquad_core.spice
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lecbiquad_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "no layout in $@"; exit 1; }
+
+layout-png: build/layout/lecbiquad_core.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/lecbiquad_core_layout.png
+
 # Every configuration is run whole; the pending list is printed first, so that what is
 # open is read beside the verdict.
-test: netlist
+test: netlist layout
 	python3 -m pytest -q
 	@echo "---- signoff/pending ----"; cat signoff/pending; echo "-------------------------"
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

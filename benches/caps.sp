@@ -22,9 +22,7 @@ vcm cm 0 0.25
 rsp cm gp 1k
 rsn cm gn 1k
 xcore vdd 0 vbl vbh range d5 d4 d3 d2 d1 d0 gp gn blp bln bhp bhn alp aln ahp ahn lecbiquad_core
-xloads 0 gp gn outp outn alp aln ahp ahn blp bln bhp bhn lecbiquad_loads
-rop outp 0 1meg
-ron outn 0 1meg
+xwells 0 alp aln ahp ahn blp bln bhp bhn lecbiquad_wells
 
 * Antiphase test currents, switched onto one node pair at a time.
 iahp 0 ahp dc 0 ac 0

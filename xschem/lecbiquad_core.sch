@@ -108,11 +108,11 @@ C {devices/lab_pin.sym} 1580 -150 0 0 {name=l57 lab=DB5}
 C {devices/lab_pin.sym} 1620 -180 0 0 {name=l58 lab=DHP6}
 C {devices/lab_pin.sym} 1620 -150 0 0 {name=l59 lab=DHP6}
 C {devices/lab_pin.sym} 1620 -120 0 0 {name=l60 lab=AHP}
-C {sg13g2_pr/cap_cmim.sym} 1900 -150 0 0 {name=C2HP[5:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 -150 0 0 {name=C2HP[3:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -180 0 0 {name=l61 lab=BHP}
 C {devices/lab_pin.sym} 1900 -120 0 0 {name=l62 lab=VSS}
-T {B total near 0.5 pF for Q of 0.71 at code 63} 1920 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 0 0 0 {name=CN1HP[7:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+T {B total near 0.55 pF with wires and wells, Q near 0.71 at code 63} 1920 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 0 0 0 {name=CN1HP[3:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -30 0 0 {name=l63 lab=AHP}
 C {devices/lab_pin.sym} 1900 30 0 0 {name=l64 lab=INN}
 T {cancels Cgs1, bottom plate on the opposite input} 1920 -10 0 0 0.2 0.2 {}
@@ -197,10 +197,10 @@ C {devices/lab_pin.sym} 1580 500 0 0 {name=l123 lab=DB5}
 C {devices/lab_pin.sym} 1620 470 0 0 {name=l124 lab=DHN6}
 C {devices/lab_pin.sym} 1620 500 0 0 {name=l125 lab=DHN6}
 C {devices/lab_pin.sym} 1620 530 0 0 {name=l126 lab=AHN}
-C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=C2HN[5:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=C2HN[3:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 470 0 0 {name=l127 lab=BHN}
 C {devices/lab_pin.sym} 1900 530 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1900 650 0 0 {name=CN1HN[7:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 650 0 0 {name=CN1HN[3:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 620 0 0 {name=l129 lab=AHN}
 C {devices/lab_pin.sym} 1900 680 0 0 {name=l130 lab=INP}
 C {sg13g2_pr/cap_cmim.sym} 1900 800 0 0 {name=CN2HN[2:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
@@ -286,14 +286,14 @@ C {devices/lab_pin.sym} 1580 1250 0 0 {name=l189 lab=DB5}
 C {devices/lab_pin.sym} 1620 1220 0 0 {name=l190 lab=DLP6}
 C {devices/lab_pin.sym} 1620 1250 0 0 {name=l191 lab=DLP6}
 C {devices/lab_pin.sym} 1620 1280 0 0 {name=l192 lab=ALP}
-C {sg13g2_pr/cap_cmim.sym} 1900 1100 0 0 {name=C1LP[27:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 1100 0 0 {name=C1LP[23:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1070 0 0 {name=l193 lab=ALP}
 C {devices/lab_pin.sym} 1900 1130 0 0 {name=l194 lab=VSS}
-T {A total near 0.9 pF} 1920 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 1250 0 0 {name=C2LP[13:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+T {A total near 1.0 pF with wires and wells} 1920 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 1250 0 0 {name=C2LP[11:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1220 0 0 {name=l195 lab=BLP}
 C {devices/lab_pin.sym} 1900 1280 0 0 {name=l196 lab=VSS}
-T {B total near 0.45 pF} 1920 1240 0 0 0.2 0.2 {}
+T {B total near 0.5 pF with wires and wells} 1920 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1750 0 0 {name=M0LN l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 1750 0 0 {name=l197 lab=VBL}
 C {devices/lab_pin.sym} 120 1720 0 0 {name=l198 lab=VDD}
@@ -371,10 +371,10 @@ C {devices/lab_pin.sym} 1580 1900 0 0 {name=l253 lab=DB5}
 C {devices/lab_pin.sym} 1620 1870 0 0 {name=l254 lab=DLN6}
 C {devices/lab_pin.sym} 1620 1900 0 0 {name=l255 lab=DLN6}
 C {devices/lab_pin.sym} 1620 1930 0 0 {name=l256 lab=ALN}
-C {sg13g2_pr/cap_cmim.sym} 1900 1750 0 0 {name=C1LN[27:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 1750 0 0 {name=C1LN[23:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1720 0 0 {name=l257 lab=ALN}
 C {devices/lab_pin.sym} 1900 1780 0 0 {name=l258 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1900 1900 0 0 {name=C2LN[13:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 1900 0 0 {name=C2LN[11:0] model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1870 0 0 {name=l259 lab=BLN}
 C {devices/lab_pin.sym} 1900 1930 0 0 {name=l260 lab=VSS}
 T {MIM unit 4.2 x 4.2 um: 26.5 fF, one unit for every MIM of the core} 1900 -420 0 0 0.2 0.2 {}
