@@ -361,17 +361,6 @@ proc abba {count} {
     return $order
 }
 
-# Positions of a strip's full drain columns, taken from the middle outwards
-proc centre_out {count} {
-    set middle [expr {($count - 1) / 2}]
-    set order [list $middle]
-    for {set step 1} {[llength $order] < $count} {incr step} {
-        if {$middle + $step < $count} {lappend order [expr {$middle + $step}]}
-        if {$middle - $step >= 0 && [llength $order] < $count} {lappend order [expr {$middle - $step}]}
-    }
-    return $order
-}
-
 # Columns and gates of a strip whose source is shared by every pair of fingers. items are the
 # drain nets of the full columns (two fingers each), start and end the single-finger drains
 # at the ends ("" for none). Dummies sit at both ends.
@@ -397,18 +386,6 @@ proc paired {source gate items {start ""} {end ""}} {
         lappend gates $source
     }
     return [list $columns $gates]
-}
-
-# Segment drains of a strip, smallest segments in the middle
-proc segment_items {bank side segments} {
-    set items [lrepeat [llength $segments] ""]
-    set order [centre_out [llength $segments]]
-    set i 0
-    foreach segment [lsort -integer $segments] {
-        lset items [lindex $order $i] D$bank$side$segment
-        incr i
-    }
-    return $items
 }
 
 # Strips of one row, left to right, centred on x = 0. Wells of different nodes keep 1.8 um
@@ -485,15 +462,17 @@ proc bank {bank bottom} {
     foreach k {6 5 4 3 2 1} {lappend nets D${bank}N$k}
     lappend nets A${bank}N
     set top [band ${bank}D [expr {$y + $above + 0.3}] $nets]
-    set outer {6 6 6 6 5 5 4 3}
-    set centre {6 6 6 6 6 6 6 6 5 5 5 5 4 4 2}
-    set near {6 6 6 6 6 6 6 6 5 5 5 5 4 4 3}
-    set far {6 6 6 6 6 6 6 6 5 5 5 5 4 4 3 2}
+    # Each side's segments are contiguous and ordered by size towards the middle of the row,
+    # under their own switches. Spread over the row, every segment's drain wire had the
+    # row's length, and the capacitance it moves between A and B with the code broke the
+    # cutoff's monotonicity. Segment matching does not matter: gm is ID / (n UT) however
+    # the current divides.
     set specs {}
-    foreach {side segments start end} [list P $outer "" "" N $near "" A${bank}N P $centre A${bank}P D${bank}P1 \
-            N $far D${bank}N1 "" P $outer "" ""] {
+    foreach {side order start end} [list P {6 5 4 3 2} A${bank}P D${bank}P1 N {2 3 4 5 6} D${bank}N1 A${bank}N] {
         set gate A$bank[expr {$side eq "P" ? "N" : "P"}]
-        lassign [paired B$bank$side $gate [segment_items $bank $side $segments] $start $end] columns gates
+        set items {}
+        foreach k $order {lappend items {*}[lrepeat [expr {1 << ($k - 2)}] D$bank$side$k]}
+        lassign [paired B$bank$side $gate $items $start $end] columns gates
         lappend specs [list sg13_lv_pmos $w $l $columns $gates B$bank$side ${bank}D ${bank}D $cover_m2]
     }
     set m2 [row $y $specs]
