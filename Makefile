@@ -11,12 +11,12 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist cutoff test crossings layout layout-png clean
+.PHONY: all netlist cutoff test crossings layout extract layout-png clean
 
 all: netlist cutoff
 
 # Cutoff at codes 0 and 63 of both ranges, tt, whole filter as schematic
-cutoff: netlist
+cutoff: netlist extract
 	signoff sim signoff/lecbiquad.toml ac --corner tt --out build/cutoff | grep '^ac tt'
 
 netlist: $(NETLISTS)
@@ -40,12 +40,22 @@ build/layout/lecbiquad_core.gds: layout/lecbiquad_core.tcl build/netlist/lecbiqu
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lecbiquad_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "no layout in $@"; exit 1; }
 
+# Magic's extraction of the core with its fingers merged, which every run of lecbiquad.toml
+# simulates: one device per finger made the runs six times as heavy.
+EXTRACTED := build/extracted/lecbiquad_core.merged.spice
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): build/layout/lecbiquad_core.gds layout/merge_fingers.py signoff/lecbiquad_core.toml
+	signoff extract signoff/lecbiquad_core.toml lecbiquad_core
+	python3 layout/merge_fingers.py build/extracted/lecbiquad_core.spice $@
+
 layout-png: build/layout/lecbiquad_core.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/lecbiquad_core_layout.png
 
 # Every configuration is run whole; the pending list is printed first, so that what is
 # open is read beside the verdict.
-test: netlist layout
+test: netlist layout extract
 	python3 -m pytest -q
 	@echo "---- signoff/pending ----"; cat signoff/pending; echo "-------------------------"
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -27,6 +27,14 @@ vcm cm 0 0.25
 rsp inp gp 1k
 rsn inn gn 1k
 
+* SETTLING AFTER THE RAMP
+* After the supply ramp the outputs' common mode came within 1 mV in 118 us + 220 us / (code + 1)
+* on the low range and 27 us + 11 us / (code + 1) on the high range (slow_cold, the slowest
+* corner), since only IREF/18 charges the DAC's unit gates and only IOUT charges the replica
+* and sink gates. Benches that start from the ramp wait 1.5 times that.
+.param hold = {1.5 * ((1 - range) * (118e-6 + 220e-6 / (code + 1)) + range * (27e-6 + 11e-6 / (code + 1)))}
+.csparam hold = {hold}
+
 * FILTER AND LOAD
 xdut vdd 0 gp gn outp outn iref d5 d4 d3 d2 d1 d0 range lecbiquad
 clp outp 0 1p

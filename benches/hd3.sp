@@ -6,8 +6,6 @@ lecbiquad hd3: third harmonic of a 100 mVpp differential tone at fc/5
 vinp inp cm dc 0 ac 0.5 sin(0 25m 1meg)
 vinn inn cm dc 0 ac -0.5 sin(0 25m 1meg 0 0 180)
 
-
-
 .control
 set num_threads=1
 op
@@ -24,8 +22,8 @@ set tone = "$&tonef"
 alter @vinp[sin] = [ 0 25m $tone ]
 alter @vinn[sin] = [ 0 25m $tone 0 0 180 ]
 
-* The bias settles for at least 15 us after the ramp, then eight periods are measured.
-let settle = floor(15e-6 * tonef) + 1
+* The bias settles for the hold of common.sp, then eight periods are measured.
+let settle = floor(hold * tonef) + 1
 let step = 1 / (128 * tonef)
 let stop = (settle + 8) / tonef
 set tstep = "$&step"

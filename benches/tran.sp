@@ -32,14 +32,15 @@ alter @vinn[sin] = [ 0 10m $pass 0 0 180 ]
 alter @vinp2[sin] = [ 0 10m $reject ]
 alter @vinn2[sin] = [ 0 10m $reject 0 0 180 ]
 
-* The bias settles for at least 15 us after the ramp (the DAC's unit gates are slow to
-* charge), then four periods of the pass tone are measured.
-let settle = floor(15e-6 * passf) + 1
+* The bias settles for the hold of common.sp, then four periods of the pass tone are measured.
+let settle = floor(hold * passf) + 1
 let step = 1 / (16 * rejectf)
 let stop = (settle + 4) / passf
 set tstep = "$&step"
 set tstop = "$&stop"
 alter vdd dc = 0
+* Only the figure nodes are kept: with every node, a 45 us run took 1.3 GB and four times the CPU.
+save v(outp) v(outn) v(inp) v(inn)
 tran $tstep $tstop 0 $tstep
 linearize v(outp) v(outn) v(inp) v(inn)
 write tran.raw v(outp) v(outn) v(inp) v(inn)

@@ -1,11 +1,14 @@
 Design notes
 ============
 
-These notes record how the first-cut transistors were sized, what the kit's devices gave,
-and every design failure met on the way with its cause and fix. Every figure names the run
-that made it. "Characterisation" is ``benches/characterise/characterise.py``; "core sweep"
-is the core alone with an ideal replica current, run by hand at the stated corner while
-sizing (schematic, no wells or wires); the sign-off runs are named by bench and corner.
+These notes record how the transistors were sized, what the kit's devices gave, and every
+design failure met on the way with its cause and fix. Every figure names the run that made it.
+"Characterisation" is ``benches/characterise/characterise.py``; "core sweep" is the core alone
+with an ideal replica current, run by hand at the stated corner while sizing the first release
+(schematic, no wells or wires). Runs named by bench and corner are ``signoff sim
+signoff/lecbiquad.toml BENCH --corner CORNER``; since the core is drawn they simulate its
+extracted netlist with the DAC, replica and buffers as schematic, unless a table says
+schematic.
 
 Device characterisation
 -----------------------
@@ -39,8 +42,177 @@ tt. Slow_cold adds about 0.09 V to VSG at a given density and fast_hot takes abo
 away. Length buys little VSG (about 10 mV from 0.25 to 1 um) and costs gate capacitance in
 proportion, so the followers are as short as gds allows.
 
-Both headroom bounds cannot hold
---------------------------------
+Segmented M2
+------------
+
+M2 of each bank and side is a base unit, always on, and binary segments of 1, 2, 4, 8, 16 and
+32 units. Each segment has a PMOS switch in series with its drain, closed by its code bit
+through a least-size inverter, so (code + 1) units carry the branch current and M2's current
+density is the same at every code. Every segment keeps its gate on the other side's A and its
+source and bulk on B. The switch's bulk sits on its own source, in a small well of its own.
+The schematic is written by ``xschem/lecbiquad_core.py`` from its size table.
+
+.. table:: Core sizes (per side)
+
+   ====================== =========================== =========================== =========================================
+   device                 bank H                      bank L                      reason
+   ====================== =========================== =========================== =========================================
+   M0                     200 / 0.5 um, 20 fingers    20 / 0.5 um, 2 fingers      weak inversion at code 63, VSDsat 4 UT
+   M1                     380 / 0.18 um, 38 fingers   60 / 0.18 um, 6 fingers     the sum VSG1 + VSG2 hangs on W1 W2
+   M2 unit                2.2 / 0.18 um               0.3 / 0.18 um               64 units, one finger each
+   switch unit            0.5 / 0.13 um               0.15 / 0.13 um              drop of a few mV (table below)
+   C1, C2 (26.5 fF MIM)   0, 4 units                  24, 12 units                node totals with wires and wells
+   CN1, CN2               4, 3 units                  none                        see neutralisation
+   ====================== =========================== =========================== =========================================
+
+Bank L is not a tenth of bank H. Its devices are a small part of its node capacitance, so M1
+is twice a tenth wide for headroom, and its M2 unit of 0.3 um is near the least width the
+kit allows. Those narrow units are simulated as drawn (one finger each); at tt they need about
+10 mV more VSG than the 10 um characterisation gives at the same current per square.
+
+The ``sat`` bench prints VSG2 and VSD2 of side P at rest (no tone), and the switch's drop
+(drain of the 32-unit segment against A at code 63). Extracted core, schematic DAC, replica
+and buffers:
+
+.. table:: M2 at rest, ``signoff sim signoff/lecbiquad.toml sat --corner C``, extracted
+
+   ========== ===== ===== =========== =========== =========== ==================
+   corner     range code  VSG2 mV     VSD2 mV     switch mV   saturation margin
+   ========== ===== ===== =========== =========== =========== ==================
+   tt         low   0     275.7       275.7       0           123.8 mV
+   tt         low   63    274.5       273.8       0.7         122.1 mV
+   tt         high  0     285.6       285.6       0           133.7 mV
+   tt         high  63    284.3       281.6       2.6         130.4 mV
+   slow_cold  low   0     370.2       370.2       0           147.2 mV
+   slow_cold  low   63    368.7       367.8       0.9         23.6 mV
+   slow_cold  high  0     367.6       367.6       0           136.2 mV
+   slow_cold  high  63    365.9       363.5       2.5         13.3 mV
+   fast_hot   low   0     165.3       165.4       0           (0.2 mV)
+   fast_hot   low   63    154.4       153.8       0.6         (-11.1 mV)
+   fast_hot   high  0     194.4       194.4       0           (28.5 mV)
+   fast_hot   high  63    184.0       180.9       3.1         (15.7 mV)
+   ========== ===== ===== =========== =========== =========== ==================
+
+VSG2 = VSD2 now holds within 11 mV from code 0 to code 63, against a fall of n UT ln 64
+(about 0.16 V) in one M2. The least VSD2 is 5.2 UT (154 mV at 70 C), and the largest switch
+drop is 3.1 mV against the 15 mV budget. The saturation row is judged at slow_cold only, where
+the least margin is 13.3 mV (M0 of bank H, code 63). The fast_hot margins in brackets are not
+a row: there the 100 mVpp tone takes M2 of bank L under 4 UT at its peaks, and the project's
+row ``hd3_code0`` holds the distortion that this could bring (below).
+
+Headroom attempts, segmented M2
+-------------------------------
+
+The bound is VSG1 + VSG2 at code 63 of the high range, slow_cold, read as the least saturation
+margin of the ``sat`` bench (schematic core with estimated wires, bank H first).
+
+.. table:: ``sat`` at slow_cold, schematic
+
+   ===================================================== ============== ==============
+   sizing                                                 margin, high   margin, low
+   ===================================================== ============== ==============
+   M1 290 um, M2 141 um, L 0.18 um (bank L a tenth)      5.3 mV         2.2 mV
+   M1 at L 0.13 um (same widths)                         -6.7 mV        -9.8 mV
+   M1 380 um in bank H, 60 um in bank L, M2L 0.4 um units 13.3 mV        37.5 mV
+   as above, M2L 0.3 um units                            13.3 mV        23.6 mV
+   ===================================================== ============== ==============
+
+- At L = 0.13 um the kit's PMOS needs about 12 mV more VSG at the same current per square,
+  which outweighs the squares gained, so M1 stays at 0.18 um.
+- Width to M1 rather than M2: in weak inversion the sum hangs on W1 W2, and a micron of M1
+  costs less capacitance at A than a micron of M2, whose Cgd is seen crosswise.
+- Bank L's M2 went back from 0.4 to 0.3 um units to raise VSG2 at fast_hot (166 mV at code 0
+  against 157 mV), at 14 mV of its headroom.
+
+Cutoff against the code
+-----------------------
+
+An off segment's drain follows B, so its Cgd moves from A-to-A crosswise to A-to-B crosswise,
+and node A loses capacitance towards code 0. The ``caps`` bench prints the totals for each code
+(extracted core, tt):
+
+.. table:: Node totals and cutoff against the code, tt, extracted
+
+   ===== =========== =========== ============== =========== =========== ==============
+   code  A, low pF   B, low pF   fc / law, low  A, high pF  B, high pF  fc / law, high
+   ===== =========== =========== ============== =========== =========== ==============
+   0     0.856       0.465       1.09           0.771       0.516       1.24
+   31    0.884       0.461       1.04           0.865       0.518       1.10
+   32    0.884       0.460       1.03           0.867       0.517       1.10
+   63    0.910       0.456       1              0.971       0.517       1
+   ===== =========== =========== ============== =========== =========== ==============
+
+"fc / law" is fc(code) / ((code + 1) fc(63) / 64). The lift at low codes comes from the
+smaller A and from the higher Q that follows (peaking 0.45 dB at code 0 of the high range,
+slow_cold). It is smooth in the code, so the steps stay even: the ``mono`` bench gives no
+reversal and an MSB step of 1.03 LSB at tt and 1.06 LSB at fast_hot (extracted, nominal).
+
+We tried the plan's compensation, MIM at A that the top bits switch to VSS while they are off
+(schematic, tt, before the layout): 4, 2 and 1 units of 26.5 fF on bits 5, 4 and 3 of bank H
+and one unit on bit 5 of bank L.
+
+.. table:: MIM trim at A, ``ac`` at codes 0 to 63, tt, schematic
+
+   ============================ =============== =============== ==================== ====================
+   case                         fc/law, code 0  fc/law, code 0  MSB step, low range  MSB step, high range
+                                (low)           (high)
+   ============================ =============== =============== ==================== ====================
+   no trim                      1.08            1.26            0.96 LSB             1.08 LSB
+   trim on the top bits         1.05            1.05            1.89 LSB             1.77 LSB
+   ============================ =============== =============== ==================== ====================
+
+The trim flattens the law but breaks the steps. From code 31 to 32, bits 0 to 4 turn off, and
+the bits without trim (0 to 2 in bank H, 0 to 4 in bank L) leave their Cgd uncompensated,
+while the MIM of bit 5 is taken off at once. The step at the MSB then grows by the whole
+trim error, and the msb_step row (at most 1.5 LSB) fails. A trim that covers every bit would
+need units of 3.5 fF that follow Cgd over the corners. We keep the smooth law without trim,
+since no row binds on it (fc at code 0 has a margin of three to one) and the model carries
+Cgd2 for each code.
+
+Core layout
+-----------
+
+The core is drawn by ``layout/lecbiquad_core.tcl`` with the kit's Magic generators, every size
+read from the netlist that xschem writes (``make layout``). From the bottom: bit inverters,
+bank L, bank H, bank H's MIM block, bank L's MIM block. In each bank the M0 pair shares one VDD
+well with its drain columns in ABBA order, and M1 is split P | N | P in three wells. Each
+side's M2 segments are contiguous in one well on B, ordered by size towards the middle of the
+row, under a row of their switches in the same order (see the design failures for why M2 is
+not interleaved). Sources and ties run in a Metal1 band under each strip. Drains, gates and
+bands reach Metal3 buses between the rows. The MIM units (4.2 um) stand in columns of one top
+node, strapped on TopMetal1, in mirrored column pairs inside a ring of dummies. The cell is
+25,892 um2 (``signoff run signoff/lecbiquad_core.toml``, figure area_um2).
+
+``signoff run signoff/lecbiquad_core.toml`` gives zero DRC errors on the kit's deck, an LVS
+match, the row core_fc_high_code63 met at every corner, and the planted layout fault (a Via1
+left out on the bit inverters' NMOS drains) caught by LVS.
+
+Capacitance of the core's nodes, wire estimate of the first release against Magic's
+extraction (capacitance only, all coupling summed), and the n-well estimate against the wells
+drawn (NWell area and edge in the GDS times the kit's ddnwpsub junction):
+
+.. table:: Node capacitance, fF, per node
+
+   ========= ============== =============== ============== ============
+   node      wire, estimate wire, extracted well, estimate well, drawn
+   ========= ============== =============== ============== ============
+   AHP, AHN  10, 10         85, 91          40, 40         62, 47
+   BHP, BHN  10, 10         46, 47          23, 23         60, 54
+   ALP, ALN  5, 5           85, 90          18, 18         34, 20
+   BLP, BLN  5, 5           50, 44          12, 12         51, 47
+   ========= ============== =============== ============== ============
+
+The wire on A is mostly the riser and bus from the devices to the MIM block, and the wells are
+dominated by their edge. The drawn wells replace the estimates in ``spice/lecbiquad.spice``,
+and the core's wire estimates are gone, since every run now simulates the extracted core.
+Together they took fc at code 63 of the high range, slow_cold, from 21.2 MHz (schematic with
+estimates) to 19.3 MHz, under the 20 MHz row. A has no MIM left in bank H, so we took it from
+the neutraliser of Cgs1 (CN1 from 8 to 4 units, 106 fF against a Cgs1 near 230 fF) and trimmed
+C2 of bank H from 6 to 4 units for Q, and bank L's MIM from 28 and 14 to 24 and 12 units. The
+extracted cutoff at slow_cold is then 22.4 MHz and 2.25 MHz (``ac``).
+
+One M2 cannot hold both headroom bounds (first release)
+-------------------------------------------------------
 
 The two bounds pull the current density of M1 and M2 in opposite directions.
 
@@ -66,17 +238,16 @@ two headroom ends short:
 - Core sweep at fast_hot, 55 nA (code 0 of the high range): VSG2 = 64 mV (2.2 UT) and the
   core's DC gain is -3.9 dB against the row's -3.0 dB floor.
 
-The architecture therefore goes back for review with these numbers. Directions that the
-numbers point to are a third bank (each device then spans 16:1 rather than 64:1), an M2
-width that steps with the code's top bits, or a lower input common mode.
+The architecture therefore went back for review with these numbers, and the segmented M2
+above is the result.
 
-Core sizing
------------
+Core sizing (first release)
+---------------------------
 
 Node totals came out at 0.92 pF on A and 0.46 pF on B in bank H (from fc and Q in the core
-sweep), close to the 1.0 and 0.5 pF of the plan. The MIM capacitors make up what the devices
-do not give: 0.40 pF at A and 0.25 pF at B in bank H, 0.80 and 0.45 pF in bank L, whose
-devices are a tenth as wide.
+sweep), close to the 1.0 and 0.5 pF of the plan. The MIM capacitors made up what the devices
+did not give. The second release counts the extracted wires and the drawn wells as well (see
+Core layout).
 
 Gate-source capacitance neutralisation
 --------------------------------------
@@ -90,8 +261,13 @@ A to B on the same side, which cancels Cgs2. Both load their nodes and count in 
 With them the core sweep gives 41 dB at 10 fc and 24.5 dB at 4 fc. Bank L needs none, since
 its Cgs is about 1 % of its node capacitance.
 
-Headroom attempts
------------------
+In the second release M1 of bank H is 380 um and its Cgs1 near 230 fF. A full neutraliser would
+add as much again to A, which the extracted cutoff cannot afford, so CN1 is 4 units (106 fF)
+and CN2 3 units (80 fF). The attenuation at 10 fc is still 43 to 47 dB at codes 0 and 63
+(``ac``, every corner), against the project's row of 34 dB.
+
+Headroom attempts (first release)
+---------------------------------
 
 Three sizings of the bank H followers were run in the core sweep at 3.5 uA (MIM 0.5 pF at A
 and 0.2 pF at B, no neutralisation, L = 0.18 um, M0 ideal). Slow_cold has 0.275 V at the input.
@@ -119,13 +295,37 @@ fast_hot, code 0, stay in ``signoff/pending`` with the figures of the sign-off r
 DAC
 ---
 
-The unit is a PMOS current source of 1 um by 30 um (30 um2), long so that gm/ID is low, with
+The unit is a PMOS current source of 2 um by 30 um (60 um2), long so that gm/ID is low, with
 minimum-size PMOS steering switches. IREF runs into 18 NMOS units. One of them feeds the PMOS
 reference diode (10 unit copies), and RANGE adds nine more, so Iu is IREF/180 or IREF/18.
-The NMOS mirror is cascoded. The block bench (``benches/blocks/dac.sp``) gives IOUT within
-0.7 % of (code + 1) Iu at tt, slow_cold and fast_hot, with IOUT held at 0.25 and 0.6 V. Over
-20 fixed seeds at 0 C on the low range, the step from code 31 to 32 had a sigma of 0.084 LSB
-of IOUT.
+The NMOS mirror is cascoded. The block bench (``ngspice -b benches/blocks/dac.sp`` from the
+project's root) loops over the three corners. It gives IOUT within 0.85 % of (code + 1) Iu
+(fast_hot the worst), both ranges, with IOUT held at 0.25 and 0.75 V, and its smallest step
+is 0.984 Iu.
+
+The MSB step is held by the msb_step row at 0.5 to 1.5 LSB (3 sigma about the mean). The first
+release read 0.618 to 1.439 LSB at fast_hot through the whole filter, where the DAC alone gave
+a sigma of 0.067 LSB. On the same 20 seeds the IOUT step was 1.020 +- 0.066 LSB and the fc step
+on a 40 a decade grid 1.023 +- 0.068 LSB, while the fc step on the old 10 a decade grid of
+``mono`` read 1.086 +- 0.118 LSB, so the grid caused the spread (see the design failures). We
+also doubled the unit's width for margin:
+
+.. table:: MSB step of IOUT, DAC block bench, 20 seeds, schematic
+
+   ========== ============================== ==============================
+   corner     1 x 30 um unit                 2 x 30 um unit
+   ========== ============================== ==============================
+   tt         1.023 +- 0.076, 0.795..1.250   1.017 +- 0.064, 0.826..1.207
+   slow_cold  1.025 +- 0.083, 0.775..1.274   1.018 +- 0.070, 0.809..1.228
+   fast_hot   1.020 +- 0.067, 0.820..1.219   1.015 +- 0.055, 0.849..1.181
+   ========== ============================== ==============================
+
+The DAC alone now keeps its 3-sigma band at least 0.27 LSB inside 0.5 to 1.5 LSB at every
+corner, which leaves that much for the core's part of the step. Width rather than length was
+added, because gate leakage into BIAS grows with L squared at a given current: a 2 x 60 um
+unit read Iu 4 % low at fast_hot. The wider unit costs start-up time, since IREF/18 charges
+74 unit gates: IOUT came within 1 % in 138 us after the ramp at code 0 of the low range,
+slow_cold, against 84 us with the 1 x 30 um unit.
 
 Replica and buffer
 ------------------
@@ -152,10 +352,75 @@ isolbox, L = 0.5 um:
    fast_hot   -0.073    0.011     0.097     0.206     0.288
    ========== ========= ========= ========= ========= =========
 
-At fast_hot the replica's M0 copy runs at VSG of about 50 mV at code 0, under 4 UT, and a core
-M0 with VSD of 0.1 to 0.4 V carries 21 to 28 % more than IOUT (block bench). The low-range code 0
-cutoff has a margin of three to one against its 150 kHz bound, so this is left for the corner
-release.
+The replica block bench now sets the core M0's VSD from the B levels of whole-filter operating
+points at each corner, range and code, and prints the core M0's current against IOUT:
+
+.. table:: Core M0 current against IOUT, %, ``ngspice -b benches/blocks/replica_buffer.sp``, schematic
+
+   ========== ============ ============= ============= ==============
+   corner     low, code 0  low, code 63  high, code 0  high, code 63
+   ========== ============ ============= ============= ==============
+   tt         +6.8         +3.7          +5.9          +2.1
+   slow_cold  +2.4         -2.2          +1.6          -3.9
+   fast_hot   +37.7        +7.9          +36.8         +6.3
+   ========== ============ ============= ============= ==============
+
+At code 63 the error has two parts. The hv NMOS mirror runs at a larger VDS than its diode,
+which adds up to 3.8 % at fast_hot, and M0 at L = 0.5 um sees the core's VSD of 0.13 to 0.79 V
+against the copy's 0.2 to 0.35 V. At code 0, fast_hot, the copy's VSG falls near 50 mV, under
+4 UT. The plan's 3 % at code 63 is missed at tt (3.7 %), slow_cold (-3.9 %) and fast_hot (up to
+7.9 %), so the item stays in ``signoff/pending``. The cutoff rows hold: the lowest fc at code 63
+is 22.4 MHz and 2.25 MHz (slow_cold), and the highest at code 0 sits near a third of its bound.
+Two changes were tried in the replica block bench and not made:
+
+- An lv NMOS cascode on the mirror (gate on the diode) improves code 0 everywhere and worsens
+  slow_cold code 63 to -5.0 and -6.2 %.
+- M0 and its copy at L = 2 um (same W) give +2.9 and +1.4 % at tt, -1.2 and -2.8 % at slow_cold
+  and +5.5 and +4.1 % at fast_hot at code 63, and +12.8 % at fast_hot, code 0. It quadruples the
+  gate capacitance on VBL and VBH, which lengthens start-up, and puts M0 near IC 0.2 at code 63,
+  slow_cold (estimated), above the 0.1 under which the saturation bench takes 4 UT, where the
+  margin is 13 mV. The model takes the copy error from this bench instead.
+
+The replica had a least-size NMOS between IOUT and VBN with its gate on VDD. It carried no DC
+current and made no difference to fc, noise or the tran figures, but at slow_cold and high
+codes it was nearly off (body effect), so VBN lagged IOUT by 50 mV at 30 us after the ramp
+and was still 23 mV short at 100 us. It is removed, and the buffer sinks take their gate from
+the replica's IOUT diode, which was VBN's level anyway.
+
+Power-up
+--------
+
+After the supply ramp the bias is slowest at code 0 of the low range, where about 5.6 nA
+charges the replica, M0 and sink gates. From the ``tran`` bench's waveforms (outputs' common
+mode within 1 mV of its final level):
+
+.. table:: Settling after the ramp, schematic
+
+   ================= ======== =========== ==========
+   case              tt       slow_cold   fast_hot
+   ================= ======== =========== ==========
+   code 0, low       240 us   338 us      132 us
+   code 31, low                121 us
+   code 63, low                118 us
+   code 0, high                38 us
+   code 31, high               27.5 us
+   ================= ======== =========== ==========
+
+The benches that start from the ramp (``tran``, ``hd3``) wait 1.5 times the slow_cold figure,
+1.5 (118 us + 220 us / (code + 1)) on the low range and 1.5 (27 us + 11 us / (code + 1)) on the
+high range (``benches/common.sp``). The project's rows function_pass_low0 and
+function_reject_low0 hold the filter's function after power-up at code 0 of the low range at
+every corner.
+
+In the power-up transient at tt, code 31 of the high range, both outputs first dip (to about
+0.13 V near 10 us with the 2 x 30 um DAC unit, near 7 us with the first one) before they rise
+to 0.55 V. It is a sequencing effect, not a fault. BIAS falls from VDD on IREF/18 until about
+9 us. Then IOUT flows, and the small IOUT node reaches 0.53 V within 1 us, so the buffer sinks
+take 9 x IOUT at once while VBH is still 1.14 V, because the mirror has only started to pull
+down the large M0H gates. The core's M0 carries nothing yet, B floats near 0.30 V and the sinks
+pull OUT down. At 10.5 us VBH reaches 0.98 V, B rises to 0.54 V and OUT recovers. Nothing
+latches and the filter is not in use before the bias settles, and delaying the sinks' gate
+would only lengthen start-up, so no fix is made.
 
 Design failures
 ---------------
@@ -181,3 +446,54 @@ Design failures
   0.22 nA (one device, 0.35 V, 70 C), which is 3.5 % of the 6.4 nA branch current at code 0 of
   the low range and is taken from node B of the active bank. Thick-oxide clamps of 0.3 um by
   0.45 um leak 2 pA there.
+- With the segmented M2 the idle bank's A nodes, and the drains of its segments, were held by
+  leakage alone, and the operating point failed at slow_cold on the high range (every node
+  near 0 V, margins of -235 mV). The idle bank's A nodes are now clamped to VSS like its B
+  nodes, by thick-oxide NMOS of 0.3 by 0.45 um.
+- The ``mono`` bench interpolated the cutoff in a straight line on 10 points a decade. That
+  moves a cutoff by up to 1.3 % with its place between grid points, a third of the MSB step,
+  and read 0.86 LSB where 50 points a decade read 1.03 LSB (tt, schematic). It also added to
+  the spread of the MSB step over the mismatch samples. The bench now sweeps 50 points a
+  decade, at about 17 % more time.
+- The ``hd3`` bench waited a fixed 15 us after the supply ramp. At code 0 of the low range,
+  slow_cold, the bias takes over 300 us, and the window held the end of the start-up: HD3
+  read -43 dBc where the settled filter gives -71 dBc. It now waits as long as the ``tran``
+  bench (1.5 times the settling measured at slow_cold, by range and code).
+- The first layout spread every M2 segment over five wells (P N P N P) to interleave the
+  sides. Each segment's drain wire then had the row's length, 20 to 45 fF in bank L whatever
+  its weight, and that capacitance moves between A and B with the code. On the extracted core
+  the ``mono`` bench found two reversals at tt (codes 39 to 40 and 51 to 52, both ranges).
+  Each side's segments are now contiguous and ordered by size under their own switches, so
+  the drain wires are 2.2 to 19.6 fF, near their weights: no reversal, MSB step 1.03 LSB.
+  The sides are no longer interleaved in M2. Matching between segments does not matter,
+  since gm is ID / (n UT) however the current divides, and a P/N difference of M2 moves only
+  the output's offset.
+- The ``tran`` bench's 15 us hold also fell inside the bias settling. At tt, code 31 of the
+  high range, IOUT was still 36 % low, and reject read 34.6 dB against 28.7 dB settled. The
+  hold now follows the slow_cold settling, and the bench saves only the figure nodes: keeping
+  every node took 1.3 GB and 4.4 times the CPU.
+- At reltol = 1e-4 one DAC operating point in 80 stopped with BIAS 0.9 mV off, which put 2.5 %
+  on one code. The DAC block bench runs at 1e-6.
+- In the first layout, dummy fingers drawn as separate generator cells over the end contact
+  column merged their contacts into bars (CntB.a1, CntB.b). Dummies are now fingers of the
+  strip's own cell.
+- Column and pad positions taken from the centre of a label's box were 5 nm off and left
+  notches (M1.b). The label's point is exact.
+- The first MIM routing ran every unit's top and bottom on Metal4 tracks under each column. It
+  put 170 fF of wire on A of bank H and 90 fF on B, and the extracted fc at code 63, high range,
+  slow_cold fell from 22.4 to 18.2 MHz. Columns of one top node with one way down each, and bank
+  H's block next to bank H, took it to 19.9 MHz.
+- Full-length contacts on the 10 um fingers of M0 and M1 coupled source to drain and gate, and
+  38 fingers added about 30 fF to A. Contacts now cover 15 % of those fingers (35 % on M2).
+- Every run simulated Magic's extraction with one device per finger (686 for about 100 in the
+  schematic), and a ``mono`` sample took 330 s against 91 s on the schematic. Merging fingers
+  into one device of ng fingers would be quicker still, but the kit's model then gave 37 fF
+  less on A for M1 of bank H alone (229 against 267 fF, one op at tt), so we do not merge.
+  ``layout/merge_fingers.py`` folds only identical fingers (same nets, sizes and diffusion
+  areas) into one device with m, which the model multiplies exactly; the node totals and fc
+  are those of the per-finger netlist to the printed digit, and a ``mono`` sample takes 101 s.
+- The first settling hold of ``tran`` read code and range in the control block, where the name
+  ``range`` took the AC voltage of the deck's node of that name (0 V) rather than the parameter.
+  Every run used the low range's hold (187 us at code 31), and a run on the extracted core at
+  code 31 of the high range took 19 minutes. The hold is now a netlist parameter in
+  ``benches/common.sp``, and that run takes 273 s.

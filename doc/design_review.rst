@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed by hand calculation before any circuit was drawn, and a second reading
-of the plan added the stopband case at the end of the table. Each line gives the failing case,
+of the plan added the stopband case (9). After the first release the changed plan (segmented M2)
+was read again by hand calculation, which added findings 10 to 14. Each line gives the failing case,
 its severity, what was done and the test or run that covers it. Rows named here are in
 ``signoff/lecbiquad.toml`` and its locked limits. Where a run shows the case still open, the
 row stays in ``signoff/pending``.
@@ -21,8 +22,8 @@ row stays in ``signoff/pending``.
      - One core spanning 640:1 of current lets VSD2 (= VSG2, M2 is a diode in common mode) fall
        to a few mV at fast_hot, code 0, and the DC gain to between -2 and -19 dB.
      - Two banks of 1x and 10x width, chosen by RANGE, each spanning 64:1. VSG2 of 3 UT at
-       fast_hot, code 0 cannot be held together with the headroom bound (see the design notes);
-       the first cut reaches about 2.2 UT, so the architecture goes back for review.
+       fast_hot, code 0 could not be held together with the headroom bound in one M2 (first
+       release); the segmented M2 of finding 10 closes it.
      - ``dc_gain`` at codes 0 and 63 of both ranges at every corner; ``sat`` at every corner;
        the VSG sweep of ``benches/characterise``.
    * - 2
@@ -36,13 +37,13 @@ row stays in ``signoff/pending``.
      - blocker
      - The headroom line counted the tone twice and missed 1.08 V, so M0 falls into triode
        at slow_cold and fc at code 63 of the high range drops.
-     - VSG1 + VSG2 at most 0.711 V at slow_cold, sized from the VSG sweep. The first cut reaches
-       0.745 V (core sweep), 35 mV short; listed.
+     - VSG1 + VSG2 at most 0.711 V at slow_cold, sized from the VSG sweep. The first cut missed
+       by 35 mV; with the segmented M2 and width moved to M1 the margin is positive (finding 10).
      - ``saturation`` at slow_cold; ``fc_high_code63`` at slow_cold.
    * - 4
      - blocker
      - Gate capacitance is a large part of C2, and grows with L squared over IC.
-     - Shortest useful L (0.18 um), M2 a third as wide as M1, device capacitance counted in the
+     - Shortest useful L (0.18 um), M2 narrower than M1, device capacitance counted in the
        node totals and MIM trimmed to fit.
      - ``fc_*`` rows, ``peaking``; the node totals printed by the ``caps`` bench (``c_a_pf``,
        ``c_b_pf``) and held by the project's rows ``node_a_total`` and ``node_b_total``.
@@ -79,3 +80,56 @@ row stays in ``signoff/pending``.
        the node totals. Bank L needs none.
      - ``ac`` prints ``atten10_db``; the project's own row ``stopband_10fc`` (at least 34 dB at
        10 fc, 6 dB inside the all-pole 40 dB).
+   * - 10
+     - blocker
+     - One M2 over 64:1 of current: VSG2 = VSD2 falls to 2.2 UT at code 0, fast_hot, where gds2
+       costs 3 dB, while the code-63 sum VSG1 + VSG2 at slow_cold is 0.745 V against 0.711 V.
+     - M2 is a base unit and binary segments of 1 to 32 units, each with a PMOS drain switch
+       closed by its code bit, so (code + 1) units carry the current and VSG2 holds over the
+       code.
+     - ``dc_gain`` at codes 0 and 63 of both ranges at every corner; ``saturation`` at
+       slow_cold; ``sat`` prints ``vsg2_mv``, ``vsd2_mv`` and ``switch_mv`` at codes 0 and 63.
+       Extracted core (``sat``, ``ac``): VSG2 = VSD2 within 11 mV from code 0 to 63, at least 154 mV at fast_hot; DC gain -0.65 to -1.02 dB; least saturation margin 13.3 mV at slow_cold, code 63, high range.
+   * - 11
+     - major
+     - A wide M2 fills node A with device capacitance (Cgs2 with its neutraliser, Cgd2 seen
+       crosswise), and the budgets used n of 1.15 to 1.25 where the kit gives 1.31 to 1.40.
+     - Width goes to M1 (380 um in bank H), M2 stays at 141 um, node totals count every device
+       capacitance, and both slow_cold and fast_hot are checked.
+     - ``fc_high_code63`` and ``fc_low_code63`` at every corner; ``node_a_total`` and
+       ``node_b_total``. Extracted core (``ac``): 22.4 MHz and 2.25 MHz at code 63, slow_cold, after the MIM was retuned for the extracted wires and drawn wells (design notes).
+   * - 12
+     - major
+     - A replica M0 copy wired as a diode through a source follower runs the core 5 to 9 % below
+       IOUT at code 63, slow_cold.
+     - The replica stays the plain diode copy of M0.
+     - ``fc_low_code63`` at slow_cold; the replica block bench prints the copy error at codes 0
+       and 63 of both ranges at every corner. The block bench gives -3.9 to +7.9 % at code 63 and up to +37.7 % at code 0, fast_hot; the cutoff rows hold, and the plan's 3 % is listed in ``signoff/pending``.
+   * - 13
+     - major
+     - An off segment's Cgd moves from A-to-A to A-to-B crosswise, so node A loses capacitance
+       towards code 0, Q rises and fc at code 0 sits above the (code + 1) law.
+     - The capacitance bench and the model carry Cgd2 for each code. A MIM trim at A switched by
+       the top bits was tried and dropped, because a trim that does not cover every bit makes a
+       step at the MSB (design notes).
+     - ``peaking`` and ``stopband_10fc`` at codes 0 and 63; ``ac`` and ``caps`` at codes 0, 1,
+       7, 8, 31, 32 and 63 (design notes); ``model_fc`` (release 3). The node totals at codes 0 to 63 and fc against the law are in the design notes (fc at code 0 is 1.24 times the law in bank H, 1.09 in bank L, extracted, tt); the trim was run before and after.
+   * - 14
+     - minor
+     - The segment switch's drop comes out of VSD2's spare under the tone; bank L's unit segment
+       is narrow, where the 10 um characterisation does not hold.
+     - Switch drop of a few mV (bulk on its own source); bank L's 0.3 um units simulated as
+       drawn.
+     - The project's row ``hd3_code0`` (codes 0 of both ranges, every corner); ``sat`` prints
+       ``switch_mv``. Switch drop at most 3.1 mV (``sat``, fast_hot); HD3 at code 0 from -54.5 dBc (fast_hot, low range) to -75.8 dBc.
+
+Kit rules
+---------
+
+The specification also names two of the kit's layout rules: LU.b (every N+ area outside a well
+within 20 um of a substrate tie) and the wide-metal spacing rules (0.22 um on Metal1 wider than
+0.3 um, 0.24 um on Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width
+and run pass 10 um, 5 um on TopMetal2). Both are in the kit's own DRC deck, whose maximal rule
+set the sign-off runs on the drawn core (``signoff/lecbiquad_core.toml``, check ``drc``). The
+project writes no check that the sign-off makes, so it keeps no script of its own for these
+two rules. This is a deliberate omission.

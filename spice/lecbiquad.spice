@@ -4,12 +4,13 @@
 
 * BLOCKS
 xdac VDD VSS IREF D5 D4 D3 D2 D1 D0 RANGE IOUT lecbiquad_dac
-xreplica VDD VSS IOUT RANGE VBL VBH VBN lecbiquad_replica
+xreplica VDD VSS IOUT RANGE VBL VBH lecbiquad_replica
 xcore VDD VSS VBL VBH RANGE D5 D4 D3 D2 D1 D0 INP INN BLP BLN BHP BHN ALP ALN AHP AHN lecbiquad_core
 
-* Outputs are taken crosswise: the core inverts in differential mode.
-xbufp VDD VSS BLN BHN OUTP VBN lecbiquad_buffer
-xbufn VDD VSS BLP BHP OUTN VBN lecbiquad_buffer
+* Outputs are taken crosswise: the core inverts in differential mode. The sinks' gates hang on
+* the replica's IOUT diode.
+xbufp VDD VSS BLN BHN OUTP IOUT lecbiquad_buffer
+xbufn VDD VSS BLP BHP OUTN IOUT lecbiquad_buffer
 
 * PARASITIC ESTIMATES
 xwells VSS ALP ALN AHP AHN BLP BLN BHP BHN lecbiquad_wells

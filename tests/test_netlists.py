@@ -58,7 +58,7 @@ def test_dac_unit_area():
                and microns(values["l"]) >= 1.0]
     assert len(sources) == 1, "the unit should hold exactly one long PMOS current source"
     area = microns(sources[0]["w"]) * microns(sources[0]["l"])
-    assert area >= 25.0, f"DAC unit gate area {area:g} um2 is under 25 um2"
+    assert area >= 60.0, f"DAC unit gate area {area:g} um2 is under the 60 um2 that the MSB step margin was set with"
 
 
 def test_dac_unit_count():

@@ -10,12 +10,14 @@ C {devices/ipin.sym} -400 -140 0 0 {name=p3 lab=ON}
 C {devices/ipin.sym} -400 -110 0 0 {name=p4 lab=ONB}
 C {devices/opin.sym} -400 -80 0 0 {name=p5 lab=OUT}
 C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=DUMP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MSOURCE l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MSOURCE l=30u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -120 2 0 {name=l1 lab=TAIL}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 lab=BIAS}
 C {devices/lab_pin.sym} 20 -180 2 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 -150 2 0 {name=l4 lab=VDD}
-T {1 x 30 um, 30 um2: MSB step sigma 0.084 LSB at 0 C, 3 sigma 0.25 LSB < 0.5 LSB; long L keeps gm/Id low} 90 -170 0 0 0.25 0.25 {}
+T {2 x 30 um, 60 um2: MSB step sigma 0.070 LSB at slow_cold, band 0.81 to 1.23 LSB (block bench, 20 seeds)} 90 -170 0 0 0.25 0.25 {}
+T {Width rather than length: gate leakage into BIAS grows with L squared at a given current, and} 90 -145 0 0 0.25 0.25 {}
+T {2 x 60 um took Iu 4 % low at ff 70 C. Long L keeps gm/Id low.} 90 -125 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 0 0 0 {name=MOUT l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 30 2 0 {name=l5 lab=OUT}
 C {devices/lab_pin.sym} -120 0 0 0 {name=l6 lab=ONB}

@@ -10,26 +10,19 @@ C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=IOUT}
 C {devices/ipin.sym} -400 160 0 0 {name=p4 lab=RANGE}
 C {devices/opin.sym} -400 200 0 0 {name=p5 lab=VBL}
 C {devices/opin.sym} -400 240 0 0 {name=p6 lab=VBH}
-C {devices/opin.sym} -400 280 0 0 {name=p7 lab=VBN}
 T {IOUT DIODE AND 1:1 MIRROR} 0 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 0 0 0 {name=MD l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l1 sig_type=std_logic lab=IOUT}
 C {devices/lab_pin.sym} 60 -30 0 1 {name=l2 sig_type=std_logic lab=IOUT}
 C {devices/lab_pin.sym} 60 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 60 30 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {HV, W/L 10: a lv diode falls under 4 UT at ff; VBN 0.27 to 0.71 V} 130 -10 0 0 0.2 0.2 {}
+T {HV, W/L 10: a lv diode falls under 4 UT at ff; IOUT is also the sinks' gate line, 0.27 to 0.71 V} 130 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 120 0 0 {name=MM l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l5 sig_type=std_logic lab=IOUT}
 C {devices/lab_pin.sym} 60 90 0 1 {name=l6 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 60 120 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 60 150 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {copy of MD: the M0 copy gets IOUT 1:1} 130 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 240 0 0 {name=MP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 240 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 60 210 0 1 {name=l10 sig_type=std_logic lab=IOUT}
-C {devices/lab_pin.sym} 60 240 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 60 270 0 1 {name=l12 sig_type=std_logic lab=VBN}
-T {minimum size: its gate leakage adds to IOUT} 130 230 0 0 0.2 0.2 {}
 T {BANK SELECT} 0 330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 420 0 0 {name=MSH l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l13 sig_type=std_logic lab=RANGE}

@@ -9,15 +9,20 @@ osdi $kit/osdi/psp103_nqs.osdi
 shell mkdir -p build/blocks
 
 * CORNERS
-* Input levels are the core's B node at code 0 and 63. tt at both codes, ss at code 63 and ff at
-* code 0 come from the core; ss at code 0 and ff at code 63 are estimates, 0.19 V and 0.17 V off tt.
+* Input levels are the core's B node at codes 0 and 63 of each range, from an operating point of
+* the whole filter at each corner (core of 533e93d, DAC unit 2 x 30 um, input at 0.25 V). The
+* core's M0 is held at the VSD that this level leaves it.
 set corners = ( tt ss ff )
+set names = ( tt slow_cold fast_hot )
 set supplies = ( 1.2 1.08 1.32 )
 set temperatures = ( 27 0 70 )
-set levels0 = ( 0.49 0.68 0.32 )
-set levels63 = ( 0.83 1.02 0.66 )
+set levelsl0 = ( 0.6148 0.8147 0.3808 )
+set levelsl63 = ( 0.7574 0.9384 0.5298 )
+set levelsh0 = ( 0.6403 0.8257 0.4280 )
+set levelsh63 = ( 0.7824 0.9488 0.5774 )
 set units = ( 5.56e-9 55.6e-9 )
 set codes = ( 0 63 )
+set summary = ( )
 let load = 1e-12
 
 let cix = 1
@@ -32,7 +37,7 @@ foreach corner $corners
   echo .include "$kit/models/diodes.lib" >> build/blocks/replica_buffer_models.inc
 
   * BENCH CIRCUIT
-  * The N-side buffer is driven in antiphase, as in the filter, so VBN carries no signal.
+  * The N-side buffer is driven in antiphase, as in the filter, so the sinks' gate line IOUT carries no signal.
   circbyline replica and buffer, $corner
   circbyline .include build/blocks/replica_buffer_models.inc
   circbyline .include build/netlist/lecbiquad_replica.spice
@@ -46,42 +51,32 @@ foreach corner $corners
   circbyline vddc vddc 0 $vdd
   circbyline vrange range 0 0
   circbyline iout 0 iout 1e-9
-  circbyline xreplica vddr 0 iout range vbl vbh vbn lecbiquad_replica
+  circbyline xreplica vddr 0 iout range vbl vbh lecbiquad_replica
   circbyline vinlp inlp 0 dc 0 ac 0
   circbyline vinhp inhp 0 dc 0 ac 0
   circbyline vinln inln 0 dc 0 ac 0 180
   circbyline vinhn inhn 0 dc 0 ac 0 180
-  circbyline xbufferp vddp 0 inlp inhp outp vbn lecbiquad_buffer
-  circbyline xbuffern vddn 0 inln inhn outn vbn lecbiquad_buffer
+  circbyline xbufferp vddp 0 inlp inhp outp iout lecbiquad_buffer
+  circbyline xbuffern vddn 0 inln inhn outn iout lecbiquad_buffer
   circbyline cloadp outp 0 1p
   circbyline cloadn outn 0 1p
   circbyline iprobep 0 outp dc 0 ac 0
   circbyline iproben 0 outn dc 0 ac 0 180
   * One sink unit copied at the OUT voltage: @ syntax cannot reach the vector instance xms[0].
   circbyline esink sinkdrain 0 outp 0 1
-  circbyline xsink sinkdrain vbn 0 0 sg13_hv_nmos w=20u l=2u ng=2
-  * core M0 copies at fixed VSD
-  circbyline vcoreh6 dcoreh6 0 {supply-0.06}
-  circbyline vcoreh1 dcoreh1 0 {supply-0.1}
-  circbyline vcoreh2 dcoreh2 0 {supply-0.2}
-  circbyline vcoreh4 dcoreh4 0 {supply-0.4}
-  circbyline vcorel6 dcorel6 0 {supply-0.06}
-  circbyline vcorel1 dcorel1 0 {supply-0.1}
-  circbyline vcorel2 dcorel2 0 {supply-0.2}
-  circbyline vcorel4 dcorel4 0 {supply-0.4}
-  circbyline xcoreh6 dcoreh6 vbh vddc vddc sg13_lv_pmos w=200u l=0.5u ng=20
-  circbyline xcoreh1 dcoreh1 vbh vddc vddc sg13_lv_pmos w=200u l=0.5u ng=20
-  circbyline xcoreh2 dcoreh2 vbh vddc vddc sg13_lv_pmos w=200u l=0.5u ng=20
-  circbyline xcoreh4 dcoreh4 vbh vddc vddc sg13_lv_pmos w=200u l=0.5u ng=20
-  circbyline xcorel6 dcorel6 vbl vddc vddc sg13_lv_pmos w=20u l=0.5u ng=2
-  circbyline xcorel1 dcorel1 vbl vddc vddc sg13_lv_pmos w=20u l=0.5u ng=2
-  circbyline xcorel2 dcorel2 vbl vddc vddc sg13_lv_pmos w=20u l=0.5u ng=2
-  circbyline xcorel4 dcorel4 vbl vddc vddc sg13_lv_pmos w=20u l=0.5u ng=2
+  circbyline xsink sinkdrain iout 0 0 sg13_hv_nmos w=20u l=2u ng=2
+  * core M0 of each bank, drain at the B level
+  circbyline vcoreh dcoreh 0 0
+  circbyline vcorel dcorel 0 0
+  circbyline xcoreh dcoreh vbh vddc vddc sg13_lv_pmos w=200u l=0.5u ng=20
+  circbyline xcorel dcorel vbl vddc vddc sg13_lv_pmos w=20u l=0.5u ng=2
   circbyline .end
 
+  set name = $names[$&cix]
   echo
-  echo CORNER $corner: VDD $vdd V, $temperature C
-  echo range code IOUT_nA in_V OUT_mV VBN_mV sink_margin_mV Ibuffer_nA Ireplica_nA M0copy/IOUT-1_% gain_dB f3dB/fc pole/fc Cout_fF core_M0_error_% at VSD 0.06 0.1 0.2 0.4
+  echo CORNER $name: $corner, VDD $vdd V, $temperature C
+  echo range code IOUT_nA in_V OUT_mV gate_mV sink_margin_mV Ibuffer_nA Ireplica_nA M0copy/IOUT-1_% gain_dB f3dB/fc pole/fc Cout_fF core_VSD_mV core_M0/IOUT-1_%
+  set errors = ""
   let ptat = ($temperature + 273.15) / 300.15
 
   foreach range 0 1
@@ -91,16 +86,26 @@ foreach corner $corners
     foreach code $codes
       let current = unit * ($code + 1)
       let fc = current / 3.56e-6 * 24e6
-      if $code = 0
-        set level = $levels0[$&cix]
+      if $range = 1
+        if $code = 0
+          set level = $levelsh0[$&cix]
+        else
+          set level = $levelsh63[$&cix]
+        end
       else
-        set level = $levels63[$&cix]
+        if $code = 0
+          set level = $levelsl0[$&cix]
+        else
+          set level = $levelsl63[$&cix]
+        end
       end
       alter iout dc = current
       alter vinlp dc = (1 - $range) * $level
       alter vinln dc = (1 - $range) * $level
       alter vinhp dc = $range * $level
       alter vinhn dc = $range * $level
+      alter vcoreh dc = $range * $level
+      alter vcorel dc = (1 - $range) * $level
 
       * DC
       op
@@ -108,18 +113,18 @@ foreach corner $corners
       let replica = $range * @n.xreplica.xm0h.nsg13_lv_pmos[ids] + (1 - $range) * @n.xreplica.xm0l.nsg13_lv_pmos[ids]
       let iout_na = floor(current * 1e10 + 0.5) / 10
       let out_mv = floor(v(outp) * 1000 + 0.5)
-      let vbn_mv = floor(v(vbn) * 1000 + 0.5)
+      let gate_mv = floor(v(iout) * 1000 + 0.5)
       let margin_mv = floor((v(outp) - @n.xsink.nsg13_hv_nmos[vdss]) * 1000 + 0.5)
       let buffer_na = floor(-i(vddp) * 1e10 + 0.5) / 10
       let mirror_error = floor(1000 * (replica / current - 1) + 0.5) / 10
       let replica_na = floor(-i(vddr) * 1e10 + 0.5) / 10
-      let error6 = floor(1000 * (($range * i(vcoreh6) + (1 - $range) * i(vcorel6)) / replica - 1) + 0.5) / 10
-      let error1 = floor(1000 * (($range * i(vcoreh1) + (1 - $range) * i(vcorel1)) / replica - 1) + 0.5) / 10
-      let error2 = floor(1000 * (($range * i(vcoreh2) + (1 - $range) * i(vcorel2)) / replica - 1) + 0.5) / 10
-      let error4 = floor(1000 * (($range * i(vcoreh4) + (1 - $range) * i(vcorel4)) / replica - 1) + 0.5) / 10
+      let core = $range * i(vcoreh) + (1 - $range) * i(vcorel)
+      let copy_error = floor(1000 * (core / current - 1) + 0.5) / 10
+      let vsd_mv = floor(($vdd - $level) * 1000 + 0.5)
       set gmvalue = $&gm
-      set dcfigures = ( $&iout_na $level $&out_mv $&vbn_mv $&margin_mv $&buffer_na $&replica_na $&mirror_error )
-      set errorfigures = ( $&error6 $&error1 $&error2 $&error4 )
+      set dcfigures = ( $&iout_na $level $&out_mv $&gate_mv $&margin_mv $&buffer_na $&replica_na $&mirror_error )
+      set errorfigures = ( $&vsd_mv $&copy_error )
+      set errors = "$errors $&copy_error"
 
       * GAIN AND BANDWIDTH
       alter vinlp acmag = 1 - $range
@@ -154,21 +159,19 @@ foreach corner $corners
 
       echo $range $code $dcfigures $acfigures $&pole_ratio $&cout_ff $errorfigures
     end
-
-    * OUT at code 0 with the input at the lowest B level
-    alter iout dc = unit
-    alter vinlp dc = (1 - $range) * 0.32
-    alter vinln dc = (1 - $range) * 0.32
-    alter vinhp dc = $range * 0.32
-    alter vinhn dc = $range * 0.32
-    op
-    let out_mv = floor(v(outp) * 1000 + 0.5)
-    let margin_mv = floor((v(outp) - @n.xsink.nsg13_hv_nmos[vdss]) * 1000 + 0.5)
-    echo range $range, code 0, input 0.32 V: OUT $&out_mv mV, sink VDS - VDsat $&margin_mv mV
   end
+  set summary = ( $summary "$name $errors" )
 
   remcirc
   let cix = cix + 1
+end
+
+* COPY ERROR
+* The core's M0 current against IOUT, at the VSD that the core leaves M0
+echo
+echo corner low_code0_% low_code63_% high_code0_% high_code63_%
+foreach line $summary
+  echo $line
 end
 .endc
 .end

@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Folds the identical fingers that Magic extracts one by one into kit devices with m."""
+import collections
+import re
+import sys
+
+KEPT = {"w", "l", "ad", "as", "pd", "ps", "pre_layout"}
+
+
+def folded(lines):
+    """Fingers with the same model, sizes, diffusion areas and nets become one device with
+    m = their count. The kit's model multiplies such a device exactly, and its mismatch sigma
+    scales with 1/sqrt(m W L). Merging into ng fingers instead lost about 37 fF of the gate
+    and overlap charge of M1 (38 fingers of 10 um), so it is not done. Drain and source are
+    taken in one order, and a finger drawn the other way round has its areas swapped."""
+    groups = collections.OrderedDict()
+    others = []
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "Xx" or not words[5].startswith("sg13_"):
+            others.append(line)
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        values = dict(word.split("=", 1) for word in words[6:])
+        if set(values) - KEPT:
+            raise ValueError(f"unexpected parameters in: {line}")
+        first, second = sorted((drain, source))
+        if (drain, source) != (first, second):
+            values["ad"], values["as"] = values["as"], values["ad"]
+            values["pd"], values["ps"] = values["ps"], values["pd"]
+        sizes = " ".join(f"{key}={values[key]}" for key in ("w", "l", "ad", "as", "pd", "ps", "pre_layout"))
+        key = (first, gate, second, bulk, model, sizes)
+        groups[key] = groups.get(key, 0) + 1
+
+    devices = [f"XM{number} {drain} {gate} {source} {bulk} {model} {sizes} m={count}"
+               for number, ((drain, gate, source, bulk, model, sizes), count) in enumerate(groups.items())]
+    return others, devices
+
+
+def main(source, target):
+    text = open(source).read()
+    start = re.search(r"(?im)^\.subckt lecbiquad_core\b.*$", text)
+    end = re.search(r"(?im)^\.ends\b.*$", text[start.end():]) if start else None
+    if not start or not end:
+        raise SystemExit(f"{source}: no .subckt lecbiquad_core ... .ends")
+    body = text[start.end():start.end() + end.start()].strip("\n").splitlines()
+    others, devices = folded(body)
+    with open(target, "w") as out:
+        out.write("* lecbiquad_core, Magic's extraction with identical fingers folded by layout/merge_fingers.py\n")
+        out.write(start[0] + "\n" + "\n".join(devices + others) + "\n.ends\n")
+    print(f"{target}: {len(devices)} devices from {len(body) - len(others)} fingers")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

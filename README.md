@@ -11,16 +11,18 @@ from a 1 uA PTAT reference, so the cutoff holds over temperature. The power targ
         |                 |        |
    +----v-----------------v--------v--+  IOUT   +-------------------+
    | lecbiquad_dac                    |-------->| lecbiquad_replica |
-   | IOUT = (code+1) Iu, Iu x10 on    |         | VBL / VBH, VBN    |
-   | RANGE                            |         +--+-----------+----+
-   +----------------------------------+            |           | VBN
- INP, INN --> +-------------------------------------v--+        |
-              | lecbiquad_core: bank L (1x), bank H    |        |
-              | (10x), M0 / M2 / M1 a side, C1 at A,   |        |
-              | C2 at B, neutralised Cgs in bank H     |        |
-              +------------+---------------------------+        |
-                           | B nodes, taken crosswise           |
-              +------------v------------------------------------v--+
+   | IOUT = (code+1) Iu, Iu x10 on    |         | VBL / VBH         |
+   | RANGE                            |         +--+----------------+
+   +----------------------------------+            |      IOUT (sink gates)
+                 D5..D0, RANGE |                   |           |
+ INP, INN --> +----------------v-------------------v--+        |
+              | lecbiquad_core (drawn): bank L (1x),  |        |
+              | bank H (10x), M0 / M1 and M2 in       |        |
+              | segments of (code + 1) units, C1 at A,|        |
+              | C2 at B, neutralised Cgs in bank H    |        |
+              +------------+--------------------------+        |
+                           | B nodes, taken crosswise          |
+              +------------v-----------------------------------v--+
               | 2 x lecbiquad_buffer: NMOS followers in an isolbox, |--> OUTP, OUTN
               | sink of 9 x IOUT                                    |
               +-----------------------------------------------------+
@@ -66,8 +68,12 @@ Rows still unmet, and parts not built yet, are listed in `signoff/pending`, whic
 ## Commands
 
 ```
-make          # netlists every cell and prints the cutoff at codes 0 and 63 of both ranges, tt
-make test     # pytest, then signoff run on every configuration in signoff/
+make             # netlists every cell, draws and extracts the core, prints the cutoff at tt
+make layout      # draws the core with Magic into build/layout/ (sizes from the netlist)
+make extract     # Magic's extraction of the core, identical fingers folded, into build/extracted/
+make layout-png  # doc/lecbiquad_core_layout.png from the drawn core (KLayout)
+make crossings   # the crossing corners of crossings/, outside CI (see doc/design_notes.rst)
+make test        # pytest, then signoff run on every configuration in signoff/
 ```
 
 `.ci/run` installs what these use (Debian packages and a Python venv) and calls `make test`.
@@ -80,14 +86,16 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells `lecbiquad_core`, `lecbiquad_dac` (with its unit and inverter), `lecbiquad_replica`, `lecbiquad_buffer` |
-| `spice/` | hand-written top level `lecbiquad` and the parasitic estimates |
+| `xschem/` | leaf cells `lecbiquad_core` (written by `lecbiquad_core.py` from its size table), `lecbiquad_dac` (with its unit and inverter), `lecbiquad_replica`, `lecbiquad_buffer` |
+| `spice/` | hand-written top level `lecbiquad` and the n-well estimates of the core |
+| `layout/` | the Magic script that draws `lecbiquad_core`, the folding of its extraction, and the picture script |
+| `crossings/` | the configuration of the crossing corners, run outside CI |
 | `benches/` | ngspice testbenches of the sign-off rows, the block benches in `blocks/` and the device characterisation in `characterise/` |
 | `lecbiquad/` | measurements (cutoff, peaking, HD3 by FFT, integrated noise) and the bench post-processing |
 | `tests/` | pytest cases, and the planted faults in `faults/` |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table and the layout picture |
 
-Netlists are written by `make` into `build/netlist/` and never committed. Raw files are read with
+Netlists, the layout and its extraction are written by `make` into `build/` and never committed. Raw files are read with
 spicelib's `RawRead`, wrapped with checks of our own on size, point count and values, so that a
 truncated or garbled file fails with its name.
 
