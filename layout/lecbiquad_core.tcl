@@ -417,6 +417,17 @@ proc row_extent {model w l} {
     return [list [expr {$pad + 0.84}] [expr {$pad + 0.75}]]
 }
 
+# The clamps of node P at the row's left end and of node N at its right end
+proc with_clamps {specs prefix bank node select band} {
+    foreach side {P N} {
+        set clamp $prefix$bank$side
+        set spec [list sg13_hv_nmos [device $clamp finger] [device $clamp l] [list VSS $node$bank$side] \
+            [list $select] VSS $band $band]
+        set specs [expr {$side eq "P" ? [linsert $specs 0 $spec] : [linsert $specs end $spec]}]
+    }
+    return $specs
+}
+
 # BANK
 # Contacts cover part of each wide finger only: the devices carry microamps, and shorter
 # source and drain metal couples less to its neighbours and the gates.
@@ -439,12 +450,7 @@ proc bank {bank bottom} {
     foreach side [abba [expr {$ng / 2}]] {lappend items B$bank[lindex {P N} $side]}
     lassign [paired VDD VB$bank $items] columns gates
     set specs [list [list sg13_lv_pmos $w $l $columns $gates VDD ${bank}B ${bank}B $cover_wide]]
-    foreach side {P N} {
-        set clamp MCLAMP$bank$side
-        set spec [list sg13_hv_nmos [device $clamp finger] [device $clamp l] [list VSS B$bank$side] \
-            [list $select] VSS ${bank}B ${bank}B]
-        set specs [expr {$side eq "P" ? [linsert $specs 0 $spec] : [linsert $specs end $spec]}]
-    }
+    set specs [with_clamps $specs MCLAMP $bank B $select ${bank}B]
     set m0 [row $y $specs]
     band_taps [lindex $m0 0] ${bank}V VSS 1
     band_taps [lindex $m0 1] ${bank}V VDD 4
@@ -494,12 +500,7 @@ proc bank {bank bottom} {
         for {set i 1} {$i <= $fingers} {incr i} {lappend columns [expr {$i % 2 ? $drain : $source}]}
         lappend specs [list sg13_lv_pmos $w $l $columns [lrepeat $fingers DB[expr {$k - 1}]] $source ${bank}A ${bank}A]
     }
-    foreach side {P N} {
-        set clamp MCLAMPA$bank$side
-        set spec [list sg13_hv_nmos [device $clamp finger] [device $clamp l] [list VSS A$bank$side] \
-            [list $select] VSS ${bank}A ${bank}A]
-        set specs [expr {$side eq "P" ? [linsert $specs 0 $spec] : [linsert $specs end $spec]}]
-    }
+    set specs [with_clamps $specs MCLAMPA $bank A $select ${bank}A]
     set switches [row $y $specs]
     foreach info $switches spec $specs {band_taps $info ${bank}D [lindex $spec 5] 1}
     set b $top
