@@ -61,7 +61,7 @@ test: netlist layout extract
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Crossings of supply, temperature and passives, outside CI; results go to doc/design_notes.rst
-crossings: netlist
+crossings: netlist extract
 	signoff run crossings/lecbiquad_crossings.toml -v --out build/crossings
 
 clean:
