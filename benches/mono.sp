@@ -12,6 +12,10 @@ vinn inn cm dc 0 ac -0.5
 * 10 a decade grid moved a cutoff by up to 1.3 % with its place between grid points.
 .control
 set num_threads=1
+* Only the four figure nodes are kept, and each code's plot is destroyed once written:
+* 128 plots of every node of the extracted core reached 3.5 GB a sample, and eight
+* samples at once ran the machine out of memory.
+save v(outp) v(outn) v(inp) v(inn)
 let bank = 0
 let step = 0
 while bank < 2
@@ -27,6 +31,7 @@ while bank < 2
     ac dec 50 1e3 1e8
     set file = mono_r{$&bank}_c{$&step}.raw
     write $file v(outp) v(outn) v(inp) v(inn)
+    destroy all
     let step = step + 1
   end
   let bank = bank + 1

@@ -422,6 +422,38 @@ pull OUT down. At 10.5 us VBH reaches 0.98 V, B rises to 0.54 V and OUT recovers
 latches and the filter is not in use before the bias settles, and delaying the sinks' gate
 would only lengthen start-up, so no fix is made.
 
+Crossings
+---------
+
+The sign-off corners join slow with the low supply and cold, and fast with the high supply and
+hot. The crossings pair each process with the other ends, and turn the passives against the
+transistors. ``make crossings`` runs ``signoff run crossings/lecbiquad_crossings.toml`` outside
+CI: the ``ac`` bench at codes 0 and 63 of both ranges at each crossing, and the ``sat`` bench at
+ss with bcs passives, 1.08 V, 0 C (the specification's saturation corner with its passives
+turned). The core is the extracted one, the DAC, replica and buffers schematic. Its verdict was
+SIGNOFF PASS, every row met, in 23 s (run of the commit that added this table):
+
+.. table:: Crossings, extracted core
+
+   ============== ========== ============ ========== ============ =========== ==========
+   row            ss, 1.08 V ss, 1.32 V   ff, 1.08 V ff, 1.32 V   ss, bcs     ff, wcs
+                  70 C       0 C          70 C       0 C          1.08 V 0 C  1.32 V 70 C
+   ============== ========== ============ ========== ============ =========== ==========
+   fc_low_code0   43.2 kHz   43.3 kHz     49.3 kHz   40.6 kHz     45.1 kHz    47.4 kHz
+   fc_low_code63  2.50 MHz   2.54 MHz     2.34 MHz   2.38 MHz     2.57 MHz    2.27 MHz
+   fc_high_code0  459 kHz    466 kHz      535 kHz    445 kHz      461 kHz     536 kHz
+   fc_high_code63 23.7 MHz   24.3 MHz     22.6 MHz   23.0 MHz     23.3 MHz    22.9 MHz
+   dc_gain, dB    -0.82 to   -0.68 to     -1.09 to   -0.68 to     -0.77 to    -1.02 to
+                  -0.73      -0.60        -0.88      -0.62        -0.68       -0.82
+   peaking, dB    0 to 0.41  0 to 0.43    0 to 0.34  0 to 0.40    0 to 0.44   0 to 0.34
+   saturation, mV                                                 13.3 to 147
+   ============== ========== ============ ========== ============ =========== ==========
+
+No block stopped working and no row was missed, so no crossing was added to the project's
+configuration. The least cutoff at code 63 of the high range falls at ff, 1.08 V, 70 C
+(22.6 MHz, 13 % above the row). The saturation margin is a DC figure, which the passives do
+not move: 13.3 mV at code 63 of the high range, as at slow_cold.
+
 Design failures
 ---------------
 
@@ -497,3 +529,9 @@ Design failures
   Every run used the low range's hold (187 us at code 31), and a run on the extracted core at
   code 31 of the high range took 19 minutes. The hold is now a netlist parameter in
   ``benches/common.sp``, and that run takes 273 s.
+- The ``mono`` bench kept every node of all 129 AC plots in memory, up to 3.5 GB a sample on
+  the extracted core, and in a CI run eight samples at once ran the machine out of memory: two
+  tt samples were killed and the rows ``monotonic`` and ``msb_step`` failed with no value. The
+  bench now saves the four figure nodes and destroys each plot once written; a sample holds
+  about 50 MB (``signoff sim signoff/lecbiquad.toml mono --corner tt``, 20 samples in 5 min 13 s
+  of wall time).
