@@ -321,7 +321,10 @@ also doubled the unit's width for margin:
    ========== ============================== ==============================
 
 The DAC alone now keeps its 3-sigma band at least 0.27 LSB inside 0.5 to 1.5 LSB at every
-corner, which leaves that much for the core's part of the step. Width rather than length was
+corner, which leaves that much for the core's part of the step. Through the whole filter
+with the extracted core, the CI run of the commit that records it in the README read 0.841 to
+1.258 LSB over the three corners (``msb_step``, 3 sigma of 20 samples), the greatest at
+slow_cold: a margin of 0.24 LSB to 1.5 LSB and 0.34 LSB to 0.5 LSB. Width rather than length was
 added, because gate leakage into BIAS grows with L squared at a given current: a 2 x 60 um
 unit read Iu 4 % low at fast_hot. The wider unit costs start-up time, since IREF/18 charges
 74 unit gates: IOUT came within 1 % in 138 us after the ramp at code 0 of the low range,

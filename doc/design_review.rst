@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed by hand calculation before any circuit was drawn, and a second reading
 of the plan added the stopband case (9). After the first release the changed plan (segmented M2)
-was read again by hand calculation, which added findings 10 to 14. Each line gives the failing case,
+was read again by hand calculation, which added findings 10 to 14. The figures of release 2 in
+the last column are from the CI run named in the README's results, on the extracted core,
+unless another run is named. Each line gives the failing case,
 its severity, what was done and the test or run that covers it. Rows named here are in
 ``signoff/lecbiquad.toml`` and its locked limits. Where a run shows the case still open, the
 row stays in ``signoff/pending``.
@@ -121,7 +123,7 @@ row stays in ``signoff/pending``.
      - Switch drop of a few mV (bulk on its own source); bank L's 0.3 um units simulated as
        drawn.
      - The project's row ``hd3_code0`` (codes 0 of both ranges, every corner); ``sat`` prints
-       ``switch_mv``. Switch drop at most 3.1 mV (``sat``, fast_hot); HD3 at code 0 from -54.5 dBc (fast_hot, low range) to -75.8 dBc.
+       ``switch_mv``. Switch drop at most 3.1 mV (``sat``, fast_hot); HD3 at code 0 from -54.5 dBc (fast_hot, low range) to -76.4 dBc.
 
 Kit rules
 ---------

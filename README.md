@@ -30,38 +30,60 @@ from a 1 uA PTAT reference, so the cutoff holds over temperature. The power targ
 
 ## Results
 
-Made by the whole `signoff run signoff/lecbiquad.toml` inside `.ci/run`, on a clean clone with an
-empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed samples at each corner).
-Every figure is from the schematic (xschem netlists with junction areas, plus the n-well and wire
-estimates of `spice/lecbiquad.spice`); nothing is extracted yet. The worst value over the corners
-is given, with the place where it falls. The verdict of that run was SIGNOFF OPEN.
+Made by the whole `signoff run` of each configuration inside `.ci/run`, on a clean clone of
+commit 09734e7 with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
+samples at each corner). The core is the drawn one, extracted by Magic with capacitance only
+(its identical fingers folded, `make extract`), with the n-well junctions of its drawn wells
+hung in `spice/lecbiquad.spice` (Magic extracts no well junction); the DAC, replica and buffers
+are schematic (xschem netlists with junction areas). The sign-off's own table of this run says
+"met on the schematic" for these rows, since it takes the core's extraction from the project
+(`extracted` key) rather than making it; the netlist that it simulated is the extracted core.
+The worst value over the corners is given, with the place where it falls; for rows with two
+bounds, the least and the greatest. The verdict of `signoff/lecbiquad.toml` was
+SIGNOFF OPEN (only `model_fc` failed, listed in `signoff/pending`) and that of
+`signoff/lecbiquad_core.toml` was SIGNOFF PASS.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| fc_low_code0 | at most 150 kHz | 54.3 kHz | fast_hot | met, schematic |
-| fc_low_code63 | at least 2 MHz | 2.24 MHz | slow_cold | met, schematic |
-| fc_high_code0 | at most 1.5 MHz | 495 kHz | fast_hot | met, schematic |
-| fc_high_code63 | at least 20 MHz | 21.7 MHz | slow_cold | met, schematic |
-| monotonic | 0 reversals of 126 | 0 | every sample | met, schematic |
-| msb_step | 0.5 to 1.5 LSB (3 sigma) | 0.618 to 1.439 LSB | fast_hot | met, schematic |
-| dc_gain | -3.0 to 0 dB | -3.62 dB | fast_hot, code 0, low range | missed, schematic (pending) |
-| peaking | at most 1.0 dB | 0.024 dB | slow_cold, code 0, low range | met, schematic |
-| hd3 | at most -40 dBc | -64.2 dBc | slow_cold | met, schematic |
-| noise | at most 300 uVrms | 178 uVrms | fast_hot | met, schematic |
-| power | at most 180 uW | 96.4 uW | tt | met, schematic |
-| saturation | at least 0 mV | -31.6 mV | slow_cold, code 63 | missed, schematic (pending) |
-| function_pass_tt | -3.0 to 0 dB | -0.73 dB | tt | met, schematic |
-| function_reject_tt | at least 15 dB | 29.5 dB | tt | met, schematic |
-| function_pass | -3.0 to 0 dB | -0.83 to -0.73 dB | all three corners | met, schematic |
-| function_reject | at least 15 dB | 29.3 dB | fast_hot | met, schematic |
-| model_fc | at most 5 % | none | | no model yet (pending) |
-| drift (stretch) | within 15 % | -2.06 % | slow_cold, low range | met, schematic |
-| stopband_10fc (own row) | at least 34 dB | 45.5 dB | fast_hot, code 0, high range | met, schematic |
-| node_a_total (own row) | 0.75 to 1.25 pF | 0.775 pF | fast_hot, low range | met, schematic |
-| node_b_total (own row) | 0.375 to 0.625 pF | 0.440 pF | fast_hot, low range | met, schematic |
+| fc_low_code0 | at most 150 kHz | 54.6 kHz | fast_hot | met, extracted |
+| fc_low_code63 | at least 2 MHz | 2.25 MHz | slow_cold | met, extracted |
+| fc_high_code0 | at most 1.5 MHz | 567 kHz | fast_hot | met, extracted |
+| fc_high_code63 | at least 20 MHz | 22.4 MHz | slow_cold | met, extracted |
+| monotonic | 0 reversals of 126 | 0 in every sample | every sample | met, extracted core, DAC under mismatch |
+| msb_step | 0.5 to 1.5 LSB (3 sigma) | 0.841 to 1.258 LSB | slow_cold, both bounds | met, extracted core, DAC under mismatch |
+| dc_gain | -3.0 to 0 dB | -1.02 to -0.65 dB | fast_hot, code 63, low range; tt, code 0, low range | met, extracted |
+| peaking | at most 1.0 dB | 0.45 dB | slow_cold, code 0, high range | met, extracted |
+| hd3 | at most -40 dBc | -61.4 dBc | fast_hot | met, extracted |
+| noise | at most 300 uVrms | 165 uVrms | fast_hot | met, extracted |
+| power | at most 180 uW | 93.6 uW | tt | met, extracted |
+| saturation | at least 0 mV | 13.3 mV | slow_cold, code 63, high range | met, extracted |
+| function_pass_tt | -3.0 to 0 dB | -0.70 dB | tt | met, extracted |
+| function_reject_tt | at least 15 dB | 28.1 dB | tt | met, extracted |
+| function_pass | -3.0 to 0 dB | -0.84 to -0.70 dB | all three corners | met, extracted |
+| function_reject | at least 15 dB | 27.5 dB | fast_hot | met, extracted |
+| model_fc | at most 5 % | none | | no model yet (pending, release 3) |
+| drift (stretch) | within 15 % | 1.83 % | slow_cold, low range | met, extracted |
+| stopband_10fc (own row) | at least 34 dB | 43.6 dB | fast_hot, code 0, high range | met, extracted |
+| node_a_total (own row) | 0.75 to 1.25 pF | 0.848 to 0.984 pF | fast_hot, low range; slow_cold, high range | met, extracted |
+| node_b_total (own row) | 0.375 to 0.625 pF | 0.423 to 0.542 pF | fast_hot, low range; slow_cold, high range | met, extracted |
+| function_pass_low0 (own row) | -3.0 to 0 dB | -0.95 to -0.64 dB | all three corners | met, extracted |
+| function_reject_low0 (own row) | at least 15 dB | 27.4 dB | tt | met, extracted |
+| hd3_code0 (own row) | at most -40 dBc | -54.5 dBc | fast_hot, low range | met, extracted |
+| core_fc_high_code63 (`lecbiquad_core.toml`) | at least 20 MHz | 22.3 MHz | slow_cold | met, extracted |
 
-The cutoff at tt, from the same run: 43.5 kHz and 2.61 MHz at codes 0 and 63 of the low range,
-410 kHz and 24.7 MHz on the high range.
+The drawn core is clean in the kit's DRC deck and matches its schematic in LVS
+(`signoff/lecbiquad_core.toml`); its area is 25,892 um2. As the sign-off notes, its DRC left
+out the density rules (not asked of this cell, which is a block of a larger chip) and the
+antenna rules. The planted faults were caught: the decimal slip in M1's length by
+fc_high_code63, the M2 gate on its own side and the missing Via1 on the bit inverters' NMOS
+drains by LVS. The cutoff at tt, from the same run: 41.5 kHz and 2.43 MHz at codes 0 and 63
+of the low range, 450 kHz and 23.3 MHz on the high range.
+
+| configuration | time in that run |
+|---|---|
+| `signoff/lecbiquad.toml` | 1048 s (spec 1035 s, faults 13 s) |
+| `signoff/lecbiquad_core.toml` | 25 s (pex, lvs, drc, spec, faults) |
+| whole `.ci/run`, installs included | 1108 s |
 
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
