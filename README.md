@@ -31,7 +31,7 @@ from a 1 uA PTAT reference, so the cutoff holds over temperature. The power targ
 ## Results
 
 Made by the whole `signoff run` of each configuration inside `.ci/run`, on a clean clone of
-commit 09734e7 with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
+commit d5dd0da with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
 samples at each corner). The core is the drawn one, extracted by Magic with capacitance only
 (its identical fingers folded, `make extract`), with the n-well junctions of its drawn wells
 hung in `spice/lecbiquad.spice` (Magic extracts no well junction); the DAC, replica and buffers
@@ -81,9 +81,9 @@ of the low range, 450 kHz and 23.3 MHz on the high range.
 
 | configuration | time in that run |
 |---|---|
-| `signoff/lecbiquad.toml` | 1048 s (spec 1035 s, faults 13 s) |
-| `signoff/lecbiquad_core.toml` | 25 s (pex, lvs, drc, spec, faults) |
-| whole `.ci/run`, installs included | 1108 s |
+| `signoff/lecbiquad.toml` | 1187 s (spec 1172 s, faults 15 s) |
+| `signoff/lecbiquad_core.toml` | 30 s (pex, lvs, drc, spec, faults) |
+| whole `.ci/run`, installs included | 1240 s |
 
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
