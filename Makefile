@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist cutoff test crossings layout extract layout-png clean
+.PHONY: all netlist cutoff test crossings sweeps datasheet layout extract layout-png clean
 
 all: netlist cutoff
 
@@ -63,6 +63,21 @@ test: netlist layout extract
 # Crossings of supply, temperature and passives, outside CI; results go to doc/design_notes.rst
 crossings: netlist extract
 	signoff run crossings/lecbiquad_crossings.toml -v --out build/crossings
+
+# Sweeps over the codes at the three sign-off corners, outside CI; tables go to doc/sweeps/.
+# The tables are written whatever the verdict, since a failed point is a row of its own, and
+# the verdict's exit status is kept. Three runs at a time, as the machine is shared.
+sweeps: netlist extract
+	signoff run sweeps/lecbiquad_sweeps.toml -j 3 -v --out build/sweeps; verdict=$$?; \
+	python3 sweeps/tables.py build/sweeps doc/sweeps || exit 1; exit $$verdict
+
+# doc/datasheet.rst and its plots from a whole run of every configuration (make test leaves it in
+# build/signoff) and the tables of make sweeps; RUN names that run in the datasheet's words.
+SIGNOFF_RUN ?= build/signoff
+RUN ?= the run in $(SIGNOFF_RUN)
+
+datasheet:
+	python3 doc/datasheet.py --signoff $(SIGNOFF_RUN) --run "$(RUN)"
 
 clean:
 	rm -rf build

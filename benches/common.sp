@@ -22,8 +22,10 @@ ed0 d0 0 vdd 0 {code - 2 * floor(code / 2)}
 erange range 0 vdd 0 {range}
 
 * SOURCE
-* 2 kOhm differential source at 0.25 V common mode; each deck drives inp and inn against cm
-vcm cm 0 0.25
+* 2 kOhm differential source at 0.25 V common mode; each deck drives inp and inn against cm.
+* ngspice keeps the first definition of a parameter, so a vcm set ahead of this file wins.
+.param vcm=0.25
+vcm cm 0 {vcm}
 rsp inp gp 1k
 rsn inn gn 1k
 

@@ -10,10 +10,18 @@ vinn inn cm 0
 
 .control
 set num_threads=1
+* The supply is averaged over the last tenth of the hold of common.sp, after the bias has
+* settled: a fixed 25 to 30 us window read the high range 0.2 to 3.6 % low and the low range
+* at a fraction of its power.
+let from = 0.9 * hold
+let step = hold / 2000
+set tstop = "$&hold"
+set tstep = "$&step"
 alter vdd dc = 0
-tran 10n 30u 0 100n
-meas tran supply avg v(vdd) from=25u to=30u
-meas tran current avg i(vdd) from=25u to=30u
+save v(vdd) vdd#branch
+tran $tstep $tstop 0 $tstep
+meas tran supply avg v(vdd) from=$&from to=$tstop
+meas tran current avg i(vdd) from=$&from to=$tstop
 if supply < 0.9
   quit 1
 end

@@ -425,6 +425,79 @@ pull OUT down. At 10.5 us VBH reaches 0.98 V, B rises to 0.54 V and OUT recovers
 latches and the filter is not in use before the bias settles, and delaying the sinks' gate
 would only lengthen start-up, so no fix is made.
 
+Model
+-----
+
+``lecbiquad/model.py`` is the differential half circuit of the core with the buffer behind it.
+Node A is M1's source and M2's drain, node B is M2's source and M0's drain:
+
+- M1 carries gm1 (vA - vin) + gds1 vA to VSS, M2 carries gm2 (vB + vA) + gds2 (vB - vA) from B
+  to A (its gate is on the other side's A), and M0 takes gds0 vB from B.
+- gm = ID / (n UT), and gds = ID (exp(-VSD / UT) / (UT (1 - exp(-VSD / UT))) + 1 / VA), the
+  weak-inversion drain term with channel-length modulation.
+- (G + sC) [vA, vB] = -(G_in + s C_in) vin, where C holds the node totals and the residues of
+  the floating capacitances (Cgs1 against CN1, Cgs2 against CN2, and Cgd2 of the off segments).
+- The buffer is A0 / (1 + s / wb) with its input conductance at B.
+
+With gds = 0 and no floating capacitance this is 1 / (s^2 C1 C2 / gm^2 + s C1 / gm + 1). The
+model finds fc on |H|, Q and f0 from det(G + sC), the DC gain, HD3 at fc/5 from both sides in
+time with each device on its exponential law and its drain factor, and the output noise from
+10 Hz to fc as the shot noise of M0, M1, M2 and the buffers with the source resistors' thermal
+noise.
+
+The ``model`` bench (``benches/model.py``) reads every parameter from block runs at the corner
+being judged, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``:
+
+- the DAC with the replica as its load, IOUT at all 64 codes of both ranges (reltol 1e-6);
+- the extracted core with its wells, biased through the replica from an ideal IOUT equal to
+  the DAC's, with the buffers on their 1 pF loads and ideal inputs, at codes 0, 7, 31 and 63 of
+  each range. An operating point gives the node voltages. A current into A, a current into B
+  and a drive at the input, each differential and at the law's cutoff of that code, give the
+  2 x 2 admittance of A and B and the input's column. Its real part is G, from which gm1, gm2,
+  gds1 and gds2 follow, and its imaginary part over w is C. ID is read from a copy of M0 whose
+  drain is held at B, since the core's supply also carries the idle bank's leakage. The same
+  drive gives the buffer's gain at a hundredth of the cutoff and its pole from its phase.
+- the whole filter (``benches/common.sp`` around the top level) at codes 0, 7, 31 and 63 of both
+  ranges, which is what the model is held to.
+
+Between the core points the model interpolates ID / IOUT (the replica's copy error), n, VA and
+the node voltages in log current, and takes C linear in the code between codes 0 and 63: each
+unit of M2 moves its Cgd from A-to-A to A-to-B when its switch opens. The bench prints
+``fc_err_pct`` for the row ``model_fc`` and the model's MSB step from its law of the code
+(``msb_step_lsb``, row ``model_msb_step``), and writes ``model_table.csv`` with every code of both
+ranges into its run folder.
+
+.. table:: Parameters read by ``signoff sim signoff/lecbiquad.toml model --corner C`` (commit ca3a289), extracted core
+
+   ========= ===== ==== ======= ========= ===== ===== ============ ========= ======
+   corner    range code IOUT    ID / IOUT n1    n2    VA1, VA2 (V) pole / fc A0
+   ========= ===== ==== ======= ========= ===== ===== ============ ========= ======
+   tt        low   0    5.63 nA 1.068     1.377 1.482 2.2, 2.4     4.95      0.9735
+   tt        low   63   360 nA  1.037     1.361 1.482 2.3, 2.4     4.13      0.9673
+   tt        high  0    56.2 nA 1.060     1.375 1.391 2.1, 2.0     4.80      0.9726
+   tt        high  63   3.6 uA  1.020     1.361 1.392 1.8, 1.9     4.50      0.9661
+   slow_cold low   0    5.1 nA  1.024     1.319 1.397 2.1, 2.3     5.34      0.9662
+   slow_cold low   63   326 nA  0.978     1.308 1.396 2.0, 2.3     4.46      0.9599
+   slow_cold high  0    50.9 nA 1.016     1.317 1.332 2.0, 1.9     5.02      0.9656
+   slow_cold high  63   3.26 uA 0.961     1.308 1.332 1.6, 1.8     4.69      0.9593
+   fast_hot  low   0    6.47 nA 1.380     1.430 1.549 1.9, 1.8     3.77      0.9779
+   fast_hot  low   63   411 nA  1.079     1.402 1.546 2.5, 1.6     3.89      0.9725
+   fast_hot  high  0    64.2 nA 1.373     1.427 1.442 2.0, 1.8     3.79      0.9773
+   fast_hot  high  63   4.1 uA  1.063     1.402 1.436 2.0, 1.7     4.39      0.9706
+   ========= ===== ==== ======= ========= ===== ===== ============ ========= ======
+
+``pole / fc`` is the buffer's pole against the model's cutoff at that code, and A0 the buffer's gain.
+
+The copy error ID / IOUT - 1 runs from +2 % at code 63 to +7 % at code 0 at tt, from -4 % to
++2 % at slow_cold, and from +6 % to +38 % at fast_hot, as the replica block bench found. The cutoff rows hold with it, and the
+model carries it at each code instead of a fixed ratio. The agreement of model and extracted
+filter at every judged corner is in the datasheet (``doc/datasheet.rst``); in the runs that
+built the model it was within 0.36 % at codes 0 and 63 and within 0.71 % at codes 7 and 31.
+HD3 agreed within 2 dB at tt (-72.5 against -73.2 dBc at code 63 of the high range) and at
+fast_hot, code 0 of the low range (-56.1 against -54.5 dBc), where M2 of bank L nears its drain
+term under the tone. The model's noise is 2 dB below ``.noise``, which also counts flicker
+noise and the buffers' channel noise.
+
 Crossings
 ---------
 
@@ -538,3 +611,19 @@ Design failures
   bench now saves the four figure nodes and destroys each plot once written; a sample holds
   about 50 MB (``signoff sim signoff/lecbiquad.toml mono --corner tt``, 20 samples in 5 min 13 s
   of wall time).
+- The model bench first read ID as half the core's supply current. That current also carries
+  the idle bank's leakage through its off M0 and its clamps, 5.5 times IOUT at code 0 of the
+  low range, fast_hot, and the model read n1 = 5.7 there and 270 uVrms of noise. ID now comes
+  from a copy of the active bank's M0 with its drain held at B by a voltage-controlled source.
+- The first model took M0's gds from what G leaves at B. In bank H that came out negative
+  (-2.3 uS at code 63, tt), because a source follower with a capacitive load has a negative
+  input conductance and the buffers sit on B. With M0's gds held at zero there, the model read
+  fc 1.8 % low at code 63 of the high range (tt) and 2.2 % low at fast_hot. M0 now keeps its
+  weak-inversion drain term and the rest of G at B stays in the model as the buffer's input
+  conductance: 0.01 % at tt and 0.24 % at fast_hot.
+- ``ac lin 2 f1 f2`` in ngspice gives one point, not two. The model bench runs ``ac lin 3``.
+- The ``power`` bench averaged the supply from 25 to 30 us after the ramp, inside the bias
+  settling of up to 507 us (``make sweeps`` compared it with the step bench's supply at the end
+  of its hold). It read the high range 0.2 to 3.6 % low (93.55 uW against 96.04 uW at code 63,
+  tt) and the low range at a fraction of its power. It now averages over the last tenth of the
+  hold of ``benches/common.sp`` (96.04 uW at that point).

@@ -67,8 +67,10 @@ row stays in ``signoff/pending``.
      - major
      - Device probes void the saturation and model runs on the extracted core, whose devices
        are renumbered.
-     - ``sat`` reads node voltages only, against VDSsat of 4 UT below IC 0.1.
-     - ``saturation``.
+     - ``sat`` reads node voltages only, against VDSsat of 4 UT below IC 0.1. The ``model`` bench
+       reads gm and gds from AC node voltages (the admittance of A and B), and ID from a copy of
+       M0 held at B by a controlled source, so it runs on the extracted core.
+     - ``saturation``; ``model_fc`` (model against the extracted filter at every corner).
    * - 8
      - minor
      - The saturation row held only code 63 of the high range.
@@ -106,7 +108,11 @@ row stays in ``signoff/pending``.
        IOUT at code 63, slow_cold.
      - The replica stays the plain diode copy of M0.
      - ``fc_low_code63`` at slow_cold; the replica block bench prints the copy error at codes 0
-       and 63 of both ranges at every corner. The block bench gives -3.9 to +7.9 % at code 63 and up to +37.7 % at code 0, fast_hot; the cutoff rows hold, and the plan's 3 % is listed in ``signoff/pending``.
+       and 63 of both ranges at every corner. The block bench gives -3.9 to +7.9 % at code 63 and
+       up to +37.7 % at code 0, fast_hot, against the plan's 3 %. The cutoff rows hold with it,
+       and the ``model`` bench reads ID / IOUT at codes 0, 7, 31 and 63 of each range at the judged
+       corner (+2 to +7 % at tt, -4 to +2 % at slow_cold, +6 to +38 % at fast_hot), so the model
+       carries the copy error at each code (``model_fc``).
    * - 13
      - major
      - An off segment's Cgd moves from A-to-A to A-to-B crosswise, so node A loses capacitance
@@ -115,7 +121,9 @@ row stays in ``signoff/pending``.
        the top bits was tried and dropped, because a trim that does not cover every bit makes a
        step at the MSB (design notes).
      - ``peaking`` and ``stopband_10fc`` at codes 0 and 63; ``ac`` and ``caps`` at codes 0, 1,
-       7, 8, 31, 32 and 63 (design notes); ``model_fc`` (release 3). The node totals at codes 0 to 63 and fc against the law are in the design notes (fc at code 0 is 1.24 times the law in bank H, 1.09 in bank L, extracted, tt); the trim was run before and after.
+       7, 8, 31, 32 and 63 (design notes); ``model_fc``, whose model reads C at codes 0 and 63 and
+       takes it linear in the code between (within 0.36 % of the extracted fc at codes 0 and 63
+       and 0.71 % at codes 7 and 31, ``model`` bench at the three corners). The node totals at codes 0 to 63 and fc against the law are in the design notes (fc at code 0 is 1.24 times the law in bank H, 1.09 in bank L, extracted, tt); the trim was run before and after.
    * - 14
      - minor
      - The segment switch's drop comes out of VSD2's spare under the tone; bank L's unit segment

@@ -70,10 +70,13 @@ class CorePoint:
     input_capacitance: np.ndarray  # C_in
     buffer_gain: float
     buffer_pole_hz: float
+    noise_hz: float = math.nan  # where the output noise was read, in the flicker region
+    noise_density: float = math.nan  # differential output noise there, V^2/Hz
 
     @classmethod
-    def from_runs(cls, code, iout, drain_current, buffer_current, vdd, v_a, v_b, v_in, responses):
-        """responses: half-circuit voltages for a current into A, a current into B, and the input driven."""
+    def from_runs(cls, code, iout, drain_current, buffer_current, vdd, v_a, v_b, v_in, responses, noise=None):
+        """responses: half-circuit voltages for a current into A, a current into B, and the input driven;
+        noise: (frequency, density) of the differential output noise with the inputs held."""
         probe = -1  # the last point of each run, at the probe frequency
         frequency = responses["a"]["frequency"][probe]
         impedance = np.array([[responses["a"]["a"][probe], responses["b"]["a"][probe]],
@@ -90,7 +93,7 @@ class CorePoint:
 
         return cls(code, iout, drain_current, buffer_current, vdd, v_a, v_b, v_in, frequency,
                    admittance.real, admittance.imag / omega, input_admittance.real, input_admittance.imag / omega,
-                   gain, pole)
+                   gain, pole, *(noise or (math.nan, math.nan)))
 
     def devices(self, temperature):
         """n, VSD and VA of M1 and M2 and the conductance left at B, from G.
@@ -143,6 +146,7 @@ class Biquad:
     buffer_current: float
     buffer_gain: float
     buffer_pole_hz: float
+    flicker: float = 0.0  # input-referred differential flicker noise, K in K / f, V^2
 
     @property
     def ut(self):
@@ -212,9 +216,9 @@ class Biquad:
         return optimize.brentq(lambda f: abs(self.response(f)[0]) - level, grid[k - 1], grid[k], xtol=1e-6 * f0)
 
     # NOISE
-    def noise_density(self, frequency):
-        """Differential output noise in V^2/Hz: shot noise of M0, M1, M2 and the buffers, and the
-        source resistors. Flicker noise is left out."""
+    def noise_density(self, frequency, source=True, flicker=True):
+        """Differential output noise in V^2/Hz: shot noise of M0, M1, M2 and the buffers, the source
+        resistors, and the flicker noise referred to the input as K / f."""
         kt = BOLTZMANN * (self.temperature + 273.15)
         load = 1e-12
         output_conductance = 2 * math.pi * self.buffer_pole_hz * load
@@ -229,9 +233,10 @@ class Biquad:
             }
             core = sum(2 * CHARGE * self.drain_current * shot_factor(self.vsd[name], self.ut) * abs(gain) ** 2
                        for name, gain in to_output.items())
-            source = 4 * kt * SOURCE_OHMS * abs(self.response(f)[0]) ** 2
+            gain = abs(self.response(f)[0]) ** 2
+            resistors = 4 * kt * SOURCE_OHMS * gain if source else 0.0
             follower_and_sink = 2 * 2 * CHARGE * self.buffer_current / abs(output_conductance + 2j * math.pi * f * load) ** 2
-            density[k] = 2 * (core + source + follower_and_sink)
+            density[k] = 2 * (core + resistors + follower_and_sink) + (gain * self.flicker / f if flicker else 0.0)
         return density
 
     def noise_uvrms(self, f_high):
@@ -285,11 +290,9 @@ class Biquad:
         return 20 * math.log10(third / fundamental)
 
 
-def biquad(corner, bank, code):
-    """The model at one code: IOUT from the DAC run, the rest interpolated in log current between the
-    core points, and the capacitances linear in the code between codes 0 and 63."""
-    points = sorted(corner.points[bank], key=lambda point: point.iout)
-    iout = corner.iout[bank][code]
+def build(corner, points, iout, capacitance, input_capacitance, flicker=True):
+    """The half circuit at IOUT, with the core points' parameters interpolated in log current."""
+    points = sorted(points, key=lambda point: point.iout)
     logs = [math.log(point.iout) for point in points]
 
     def between(values):
@@ -297,9 +300,6 @@ def biquad(corner, bank, code):
 
     devices = [point.devices(corner.temperature) for point in points]
     drain_current = iout * between([p.drain_current / p.iout for p in points])
-    ends = {point.code: point for point in points}
-    fraction = code / 63
-
     return Biquad(
         temperature=corner.temperature,
         vdd=corner.vdd,
@@ -311,12 +311,37 @@ def biquad(corner, bank, code):
         v_a=between([p.v_a for p in points]),
         v_b=between([p.v_b for p in points]),
         v_in=between([p.v_in for p in points]),
-        capacitance=(1 - fraction) * ends[0].capacitance + fraction * ends[63].capacitance,
-        input_capacitance=(1 - fraction) * ends[0].input_capacitance + fraction * ends[63].input_capacitance,
+        capacitance=capacitance,
+        input_capacitance=input_capacitance,
         buffer_current=iout * between([p.buffer_current / p.iout for p in points]),
         buffer_gain=between([p.buffer_gain for p in points]),
         buffer_pole_hz=iout * between([p.buffer_pole_hz / p.iout for p in points]),
+        flicker=math.exp(between([math.log(flicker_coefficient(corner, p)) for p in points])) if flicker else 0.0,
     )
+
+
+def flicker_coefficient(corner, point):
+    """K of the input-referred flicker noise K / f: what the core run's output noise holds beyond
+    the model's shot noise, at a frequency far below the cutoff, referred through H."""
+    if not math.isfinite(point.noise_density):
+        raise ValueError(f"code {point.code}: the core point has no noise run")
+    alone = build(corner, [point], point.iout, point.capacitance, point.input_capacitance, flicker=False)
+    white = alone.noise_density([point.noise_hz], source=False, flicker=False)[0]
+    if point.noise_density <= white:
+        raise ValueError(f"code {point.code}: the output noise at {point.noise_hz:g} Hz is no more than the shot "
+                         "noise, so it holds no flicker noise to read")
+    gain = abs(alone.response(point.noise_hz)[0]) ** 2
+    return (point.noise_density - white) * point.noise_hz / gain
+
+
+def biquad(corner, bank, code):
+    """The model at one code: IOUT from the DAC run, the rest interpolated in log current between the
+    core points, and the capacitances linear in the code between codes 0 and 63."""
+    ends = {point.code: point for point in corner.points[bank]}
+    fraction = code / 63
+    return build(corner, corner.points[bank], corner.iout[bank][code],
+                 (1 - fraction) * ends[0].capacitance + fraction * ends[63].capacitance,
+                 (1 - fraction) * ends[0].input_capacitance + fraction * ends[63].input_capacitance)
 
 
 def predict(corner, bank, code, distortion=True):
@@ -330,6 +355,7 @@ def predict(corner, bank, code, distortion=True):
         "f0_hz": f0, "q": q, "fc_hz": fc, "dc_gain_db": filter_.dc_gain_db(),
         "noise_uvrms": filter_.noise_uvrms(fc),
         "hd3_dbc": filter_.hd3_dbc(math.floor(fc / 5 / 100) * 100) if distortion else math.nan,
+        "flicker_v2": filter_.flicker,
     }
 
 
@@ -340,7 +366,7 @@ def sweep(corner, distortion_codes=None):
 
 
 COLUMNS = ("range", "code", "iout_a", "id_a", "gm1_s", "gm2_s", "c1_f", "c2_f", "f0_hz", "q", "fc_hz",
-           "dc_gain_db", "noise_uvrms", "hd3_dbc")
+           "dc_gain_db", "noise_uvrms", "hd3_dbc", "flicker_v2")
 
 
 def write_table(path, table, corner_name):

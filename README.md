@@ -95,6 +95,8 @@ make layout      # draws the core with Magic into build/layout/ (sizes from the 
 make extract     # Magic's extraction of the core, identical fingers folded, into build/extracted/
 make layout-png  # doc/lecbiquad_core_layout.png from the drawn core (KLayout)
 make crossings   # the crossing corners of crossings/, outside CI (see doc/design_notes.rst)
+make sweeps      # cutoff at every code, HD3, noise, power, step response and input common mode over codes at the three corners, outside CI, into doc/sweeps/ (about half an hour)
+make datasheet   # doc/datasheet.rst and its plots from build/signoff of make test and doc/sweeps/ (RUN="words")
 make test        # pytest, then signoff run on every configuration in signoff/
 ```
 
@@ -112,10 +114,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `spice/` | hand-written top level `lecbiquad` and the n-well estimates of the core |
 | `layout/` | the Magic script that draws `lecbiquad_core`, the folding of its extraction, and the picture script |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
-| `benches/` | ngspice testbenches of the sign-off rows, the block benches in `blocks/` and the device characterisation in `characterise/` |
-| `lecbiquad/` | measurements (cutoff, peaking, HD3 by FFT, integrated noise) and the bench post-processing |
+| `sweeps/` | the configuration of the long sweeps over the code, run outside CI, and the script that writes their tables |
+| `benches/` | ngspice testbenches of the sign-off rows, the command benches `drift.py` and `model.py` (the model's block runs), the block benches in `blocks/` and the device characterisation in `characterise/` |
+| `lecbiquad/` | measurements (cutoff, peaking, HD3 by FFT, integrated noise), the bench post-processing, and the error and noise model (`model.py`) |
 | `tests/` | pytest cases, and the planted faults in `faults/` |
-| `doc/` | design notes, the design review table and the layout picture |
+| `doc/` | the datasheet and its generator, design notes, the design review table, the sweep tables and the plots |
 
 Netlists, the layout and its extraction are written by `make` into `build/` and never committed. Raw files are read with
 spicelib's `RawRead`, wrapped with checks of our own on size, point count and values, so that a
