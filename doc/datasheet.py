@@ -56,8 +56,15 @@ def load_rows():
 
 
 def spec_items(report_path):
+    """Each row's item of the report; a stretch row is reported as a note of the spec check."""
     report = json.loads(report_path.read_text())
-    return report["verdict"], {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    spec = report["checks"]["spec"]
+    items = {item["name"]: item for item in spec["items"]}
+    for note in spec.get("notes", []):
+        match = re.fullmatch(r"stretch row (\w+), (met|missed)[^:]*: (.*)", note)
+        if match:
+            items[match[1]] = {"name": match[1], "status": "pass" if match[2] == "met" else "fail", "text": match[3]}
+    return report["verdict"], items
 
 
 def model_tables(signoff):
@@ -103,13 +110,19 @@ def table(header, rows, title=None):
     return lines
 
 
+def quantity(value, unit, digits=4):
+    if unit == "Hz":
+        return si(value, unit)
+    return f"{value:.{digits}g} {unit}".strip()
+
+
 def limit_words(row):
     unit = row.get("unit", "")
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g} {unit}".strip()
     if "min" in row:
-        return f"at least {row['min']:g} {unit}".strip()
-    return f"at most {row['max']:g} {unit}".strip()
+        return f"at least {quantity(row['min'], unit)}"
+    return f"at most {quantity(row['max'], unit)}"
 
 
 def margin_words(row, item):
@@ -172,10 +185,11 @@ def plot_codes(path, models, hd3, noise, power):
     figure, axes = plt.subplots(1, 3, figsize=(9, 2.8), **PLOT)
     codes = np.arange(64)
     for bank, colour in ((0, "tab:blue"), (1, "tab:red")):
-        for column, axis, rows in (("hd3_dbc", axes[0], hd3), ("noise_uvrms", axes[1], noise)):
+        for column, measured, axis, rows in (("hd3_dbc", "hd3_dbc", axes[0], hd3),
+                                             ("noise_uvrms", "vn_uvrms", axes[1], noise)):
             axis.plot(codes, [float(models["tt"][bank, code][column]) for code in codes], color=colour,
                       linewidth=1, label=f"model, range {bank}")
-            points = [(int(row["code"]), float(row[column])) for row in rows
+            points = [(int(row["code"]), float(row[measured])) for row in rows
                       if row["corner"] == "tt" and int(row["range"]) == bank and row["status"] == "ok"]
             if points:
                 axis.plot(*zip(*points), "o", color=colour, markersize=3, label=f"extracted, range {bank}")
@@ -216,6 +230,30 @@ def cutoff_table(models, sweep):
     return header, rows
 
 
+def common_mode_holds(rows, cm):
+    """Each level of the input common mode with the worst of each row there, and whether all hold."""
+    ends = {(0, 0): "fc_low_code0", (0, 63): "fc_low_code63", (1, 0): "fc_high_code0", (1, 63): "fc_high_code63"}
+    levels = sorted({float(row["vcm_v"]) for row in cm})
+    summary = []
+    for level in levels:
+        here = [row for row in cm if float(row["vcm_v"]) == level]
+        if any(row["status"] != "ok" for row in here):
+            raise DatasheetError(f"input_cm.csv: a point at {level:g} V is not ok")
+        held = True
+        for row in here:
+            limit = rows[ends[int(row["range"]), int(row["code"])]]
+            fc = float(row["fc_hz"])
+            held &= fc <= limit.get("max", math.inf) and fc >= limit.get("min", -math.inf)
+        gains = [float(row["dc_gain_db"]) for row in here]
+        peaks = [float(row["peak_db"]) for row in here]
+        margins = [float(row["margin_mv"]) for row in here if row["margin_mv"]]
+        held &= rows["dc_gain"]["min"] <= min(gains) and max(gains) <= rows["dc_gain"]["max"]
+        held &= max(peaks) <= rows["peaking"]["max"]
+        held &= min(margins) >= rows["saturation"]["min"]
+        summary.append((level, min(gains), max(gains), max(peaks), min(margins), held))
+    return summary
+
+
 def sweep_rows(rows, column, scale=1.0, digits=3):
     cells = {}
     for row in rows:
@@ -239,6 +277,10 @@ def write(args):
     noise = read_csv(sweeps / "noise.csv")
     power = read_csv(sweeps / "power.csv")
     step = read_csv(sweeps / "step.csv")
+    cm = common_mode_holds(rows, read_csv(sweeps / "input_cm.csv"))
+    holding = [level for level, *_, held in cm if held]
+    if not holding:
+        raise DatasheetError("the rows hold at no input common mode of input_cm.csv")
     responses = {}
     for bank in (0, 1):
         for code in RESPONSE_CODES:
@@ -289,19 +331,23 @@ def write(args):
     text += table(["quantity", "value", "how it is held"], [
         ["supply", "1.08 to 1.32 V", "rows at 1.08 V (slow_cold), 1.2 V (tt) and 1.32 V (fast_hot)"],
         ["temperature", "0 to 70 C", "rows at 0, 27 and 70 C; drift at 0 and 70 C"],
-        ["input common mode", "0.25 V", "every row is judged at 0.25 V (see below)"],
+        ["input common mode", f"0.25 V ({min(holding):g} to {max(holding):g} V)",
+         "rows at 0.25 V; cutoff, gain, peaking and saturation over a grid (below)"],
         ["input swing", "100 mVpp differential", "the HD3 and saturation rows"],
         ["reference", "1 uA at 27 C, PTAT", "with 50 MOhm of output resistance in every bench"],
         ["load", "1 pF on each output", "every bench"],
     ])
     text += [
-        "The rows were run at an input common mode of 0.25 V only. The least saturation margin there is",
-        f"{_worst_value(items, 'saturation')} (slow_cold, code 63 of the high range); at that corner the",
-        "core's nodes, and so M0's VSD, follow the input common mode volt for volt, so a common mode",
-        "more than about that margin above 0.25 V takes M0 of bank H out of saturation (estimated from",
-        "the margin; no row was run at another common mode).",
+        "Every row is judged at an input common mode of 0.25 V. ``make sweeps`` runs the ``ac`` and",
+        "``sat`` benches at codes 0 and 63 of both ranges over a grid of common modes, at the three",
+        "corners (saturation at slow_cold, the specification's saturation corner), extracted. The",
+        "cutoff rows at both ends of each range, DC gain, peaking and saturation all hold from",
+        f"{min(holding):g} to {max(holding):g} V of that grid. HD3 and noise were not run away from 0.25 V.",
         "",
     ]
+    text += table(["vcm", "DC gain, dB", "peaking, dB", "saturation margin, mV", "all rows hold"],
+                  [[f"{level:g} V", f"{low:.2f} to {high:.2f}", f"{peak:.2f}", f"{margin:.1f}", "yes" if held else "no"]
+                   for level, low, high, peak, margin, held in cm], "Input common mode, extracted (make sweeps)")
 
     # LOCKED ROWS
     text += ["Rows of the specification", "-------------------------", ""]
@@ -319,9 +365,12 @@ def write(args):
         match, margin = margin_words(row, item)
         where = match["where"]
         stretch = " (stretch)" if row.get("stretch") else ""
-        source = "model against extracted" if name.startswith("model") else "extracted"
-        lines.append([name + stretch, limit_words(row), f"{float(match['value']):.4g} {match['unit']}".strip(),
-                      where, f"{margin:.3g} {row.get('unit', '')}".strip(), source])
+        source = {"model_fc": "model against extracted", "model_msb_step": "model"}.get(name, "extracted")
+        if row.get("samples"):
+            source += f", {row['samples']} mismatch samples"
+        unit = row.get("unit", "")
+        lines.append([name + stretch, limit_words(row), quantity(float(match["value"]), unit), where,
+                      quantity(margin, "dB" if unit == "dBc" else unit, 3), source])
     text += table(["row", "limit", "worst", "where", "margin", "source"], lines)
 
     # CUTOFF
@@ -360,9 +409,11 @@ def write(args):
     # CODE
     text += ["Distortion, noise and power against the code", "--------------------------------------------", ""]
     text += ["HD3 is for a 100 mVpp differential tone at fc/5, noise is differential at the output from",
-             "10 Hz to fc, both extracted (``make sweeps``) with the model beside them. The model leaves out",
-             "flicker noise and counts the buffers' shot noise only, so it reads below ngspice's .noise.",
-             "Power is from VDD in a settled transient. The plot is at tt.", ""]
+             "10 Hz to fc, both extracted (``make sweeps``) with the model beside them. The model reads its",
+             "flicker noise from the core's output noise at 100 Hz in the model bench, and counts the",
+             "buffers' noise as shot noise only. Power is from VDD, averaged at the end of the bias",
+             "settling after a supply ramp. The sweeps ran HD3 and power at codes 0, 15, 31, 47 and 63 and",
+             "noise at code 7 as well (n/a where a code was not in the sweep). The plot is at tt.", ""]
     hd3_cells, noise_cells = sweep_rows(hd3, "hd3_dbc"), sweep_rows(noise, "vn_uvrms")
     power_cells = sweep_rows(power, "p_uw")
     lines = []
@@ -371,10 +422,10 @@ def write(args):
             for code in sorted({int(row["code"]) for row in hd3 + noise + power}):
                 model_row = models[corner][bank, code]
                 lines.append([corner, bank, code,
-                              hd3_cells.get((corner, bank, code), "not run"), f"{float(model_row['hd3_dbc']):.1f}",
-                              noise_cells.get((corner, bank, code), "not run"),
+                              hd3_cells.get((corner, bank, code), "n/a"), f"{float(model_row['hd3_dbc']):.1f}",
+                              noise_cells.get((corner, bank, code), "n/a"),
                               f"{float(model_row['noise_uvrms']):.0f}",
-                              power_cells.get((corner, bank, code), "not run")])
+                              power_cells.get((corner, bank, code), "n/a")])
     text += table(["corner", "range", "code", "HD3 dBc", "HD3 model", "noise uVrms", "noise model", "power uW"],
                   lines, "HD3, noise and power, extracted and model")
     text += [".. image:: datasheet_codes.png", "   :width: 95%", ""]
@@ -392,21 +443,16 @@ def write(args):
     text += ["Layout", "------", ""]
     text += [f"The core is drawn in Magic (``layout/lecbiquad_core.tcl``) and covers {area:,.0f} um2, from",
              f"{run} (``signoff/lecbiquad_core.toml``, which also runs DRC and LVS on it). The DAC, replica",
-             "and buffers are not drawn yet.", "",
+             "and buffers are simulated as schematics and are not drawn.", "",
              ".. image:: lecbiquad_core_layout.png", "   :width: 45%", ""]
 
     # SOURCES
     text += ["Sources of the sweep tables", "---------------------------", ""]
-    for name in ("cutoff", "hd3", "noise", "power", "step"):
+    for name in ("cutoff", "hd3", "noise", "power", "step", "input_cm"):
         text += [f"``doc/sweeps/{name}.csv``:", ""] + [f"   {line}" for line in sweep_comment(sweeps / f"{name}.csv")]
         text += [""]
 
     (out / "datasheet.rst").write_text("\n".join(text).rstrip() + "\n")
-
-
-def _worst_value(items, name):
-    match = ITEM.fullmatch(items[name]["text"])
-    return f"{float(match['value']):.3g} {match['unit']}"
 
 
 def main(argv=None):
