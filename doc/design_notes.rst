@@ -495,8 +495,19 @@ filter at every judged corner is in the datasheet (``doc/datasheet.rst``); in th
 built the model it was within 0.36 % at codes 0 and 63 and within 0.71 % at codes 7 and 31.
 HD3 agreed within 2 dB at tt (-72.5 against -73.2 dBc at code 63 of the high range) and at
 fast_hot, code 0 of the low range (-56.1 against -54.5 dBc), where M2 of bank L nears its drain
-term under the tone. The model's noise is 2 dB below ``.noise``, which also counts flicker
-noise and the buffers' channel noise.
+term under the tone.
+
+The first model counted shot noise only and read 120 to 135 uVrms at every code, where
+``.noise`` gives 453 to 490 uVrms at code 0 of the low range (``make sweeps``): below about
+1 MHz of cutoff the band from 10 Hz holds mostly flicker noise. The model bench now runs
+``.noise`` on the core at 100 Hz, far below every cutoff, and reads the input-referred flicker
+K (in K / f) as what the output holds beyond the model's shot noise there, referred through H.
+K falls from 2.5e-8 V2 at code 0 to 6e-10 V2 at code 63 of the low range (tt), so it is
+interpolated in log current like the other parameters. The model then reads 442 against 468
+uVrms at code 0 of the low range and 127 against 153 uVrms at code 63 of the high range (tt);
+the rest is the buffers' channel noise, which the model counts as shot noise. The noise row
+holds only code 63 of the high range, so the low codes' noise is no miss, and the datasheet
+gives it for every swept code.
 
 Crossings
 ---------

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed by hand calculation before any circuit was drawn, and a second reading
 of the plan added the stopband case (9). After the first release the changed plan (segmented M2)
-was read again by hand calculation, which added findings 10 to 14. The figures of release 2 in
-the last column are from the CI run named in the README's results, on the extracted core,
-unless another run is named. Each line gives the failing case,
+was read again by hand calculation, which added findings 10 to 14. The figures in the last
+column are from the CI run named in the README's results, on the extracted core, unless
+another run is named. Each line gives the failing case,
 its severity, what was done and the test or run that covers it. Rows named here are in
 ``signoff/lecbiquad.toml`` and its locked limits. Where a run shows the case still open, the
 row stays in ``signoff/pending``.

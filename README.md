@@ -95,7 +95,7 @@ make layout      # draws the core with Magic into build/layout/ (sizes from the 
 make extract     # Magic's extraction of the core, identical fingers folded, into build/extracted/
 make layout-png  # doc/lecbiquad_core_layout.png from the drawn core (KLayout)
 make crossings   # the crossing corners of crossings/, outside CI (see doc/design_notes.rst)
-make sweeps      # cutoff at every code, HD3, noise, power, step response and input common mode over codes at the three corners, outside CI, into doc/sweeps/ (about half an hour)
+make sweeps      # cutoff at every code, HD3, noise, power, step response and input common mode over codes at the three corners, outside CI, into doc/sweeps/ (38 minutes with three runs at a time)
 make datasheet   # doc/datasheet.rst and its plots from build/signoff of make test and doc/sweeps/ (RUN="words")
 make test        # pytest, then signoff run on every configuration in signoff/
 ```
