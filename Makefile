@@ -75,9 +75,10 @@ sweeps: netlist extract
 # build/signoff) and the tables of make sweeps; RUN names that run in the datasheet's words.
 SIGNOFF_RUN ?= build/signoff
 RUN ?= the run in $(SIGNOFF_RUN)
+SWEEPS_RUN ?= make sweeps
 
 datasheet:
-	python3 doc/datasheet.py --signoff $(SIGNOFF_RUN) --run "$(RUN)"
+	python3 doc/datasheet.py --signoff $(SIGNOFF_RUN) --run "$(RUN)" --sweeps-run "$(SWEEPS_RUN)"
 
 clean:
 	rm -rf build

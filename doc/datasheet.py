@@ -308,8 +308,8 @@ def write(args):
         "  operating point and buffer at codes 0, 7, 31 and 63).",
         "",
         f"Unless a table says otherwise, the rows and the model come from {run}, and the sweeps over the",
-        "code from ``make sweeps`` (tables in ``doc/sweeps/``, each naming its own run). The three",
-        "corners are:",
+        f"code from {args.sweeps_run} (tables in ``doc/sweeps/``, each naming its configuration and",
+        "benches). The three corners are:",
         "",
     ]
     text += table(["corner", "process, supply, temperature, passives"],
@@ -460,6 +460,7 @@ def main(argv=None):
     parser.add_argument("--signoff", required=True, help="build/signoff of a whole run of every configuration")
     parser.add_argument("--run", required=True, help="words naming that run, e.g. 'the CI run of abc1234'")
     parser.add_argument("--sweeps", default=str(ROOT / "doc" / "sweeps"))
+    parser.add_argument("--sweeps-run", default="``make sweeps``", help="words naming the run of the sweep tables")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
     try:

@@ -30,8 +30,12 @@ from a 1 uA PTAT reference, so the cutoff holds over temperature. The power targ
 
 ## Results
 
+The datasheet is [`doc/datasheet.rst`](doc/datasheet.rst): cutoff at all 64 codes of each range,
+responses, HD3, noise and power against the code, start-up, input common mode, the model's
+agreement and the layout.
+
 Made by the whole `signoff run` of each configuration inside `.ci/run`, on a clean clone of
-commit d5dd0da with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
+commit 89f7af5 with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
 samples at each corner). The core is the drawn one, extracted by Magic with capacitance only
 (its identical fingers folded, `make extract`), with the n-well junctions of its drawn wells
 hung in `spice/lecbiquad.spice` (Magic extracts no well junction); the DAC, replica and buffers
@@ -39,9 +43,9 @@ are schematic (xschem netlists with junction areas). The sign-off's own table of
 "met on the schematic" for these rows, since it takes the core's extraction from the project
 (`extracted` key) rather than making it; the netlist that it simulated is the extracted core.
 The worst value over the corners is given, with the place where it falls; for rows with two
-bounds, the least and the greatest. The verdict of `signoff/lecbiquad.toml` was
-SIGNOFF OPEN (only `model_fc` failed, listed in `signoff/pending`) and that of
-`signoff/lecbiquad_core.toml` was SIGNOFF PASS.
+bounds, the least and the greatest. The model rows compare `lecbiquad/model.py`, on parameters
+from block runs at each corner, with the extracted filter. The verdicts of
+`signoff/lecbiquad.toml` and `signoff/lecbiquad_core.toml` were both SIGNOFF PASS.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -55,13 +59,13 @@ SIGNOFF OPEN (only `model_fc` failed, listed in `signoff/pending`) and that of
 | peaking | at most 1.0 dB | 0.45 dB | slow_cold, code 0, high range | met, extracted |
 | hd3 | at most -40 dBc | -61.4 dBc | fast_hot | met, extracted |
 | noise | at most 300 uVrms | 165 uVrms | fast_hot | met, extracted |
-| power | at most 180 uW | 93.6 uW | tt | met, extracted |
+| power | at most 180 uW | 96.0 uW | tt | met, extracted |
 | saturation | at least 0 mV | 13.3 mV | slow_cold, code 63, high range | met, extracted |
 | function_pass_tt | -3.0 to 0 dB | -0.70 dB | tt | met, extracted |
 | function_reject_tt | at least 15 dB | 28.1 dB | tt | met, extracted |
 | function_pass | -3.0 to 0 dB | -0.84 to -0.70 dB | all three corners | met, extracted |
 | function_reject | at least 15 dB | 27.5 dB | fast_hot | met, extracted |
-| model_fc | at most 5 % | none | | no model yet (pending, release 3) |
+| model_fc | at most 5 % | 0.358 % | fast_hot, code 0, low range | met, model against extracted |
 | drift (stretch) | within 15 % | 1.83 % | slow_cold, low range | met, extracted |
 | stopband_10fc (own row) | at least 34 dB | 43.6 dB | fast_hot, code 0, high range | met, extracted |
 | node_a_total (own row) | 0.75 to 1.25 pF | 0.848 to 0.984 pF | fast_hot, low range; slow_cold, high range | met, extracted |
@@ -69,23 +73,26 @@ SIGNOFF OPEN (only `model_fc` failed, listed in `signoff/pending`) and that of
 | function_pass_low0 (own row) | -3.0 to 0 dB | -0.95 to -0.64 dB | all three corners | met, extracted |
 | function_reject_low0 (own row) | at least 15 dB | 27.4 dB | tt | met, extracted |
 | hd3_code0 (own row) | at most -40 dBc | -54.5 dBc | fast_hot, low range | met, extracted |
+| model_msb_step (own row) | 0.5 to 1.5 LSB | 0.995 to 1.002 LSB | slow_cold, fast_hot | met, model (nominal) |
 | core_fc_high_code63 (`lecbiquad_core.toml`) | at least 20 MHz | 22.3 MHz | slow_cold | met, extracted |
 
 The drawn core is clean in the kit's DRC deck and matches its schematic in LVS
 (`signoff/lecbiquad_core.toml`); its area is 25,892 um2. As the sign-off notes, its DRC left
 out the density rules (not asked of this cell, which is a block of a larger chip) and the
 antenna rules. The planted faults were caught: the decimal slip in M1's length by
-fc_high_code63, the M2 gate on its own side and the missing Via1 on the bit inverters' NMOS
-drains by LVS. The cutoff at tt, from the same run: 41.5 kHz and 2.43 MHz at codes 0 and 63
+fc_high_code63 (17.6 MHz at slow_cold), one unit missing from the DAC's MSB array by
+model_msb_step (-0.03 LSB), the M2 gate on its own side and the missing Via1 on the bit
+inverters' NMOS drains by LVS. The cutoff at tt, from the same run: 41.5 kHz and 2.43 MHz at codes 0 and 63
 of the low range, 450 kHz and 23.3 MHz on the high range.
 
 | configuration | time in that run |
 |---|---|
-| `signoff/lecbiquad.toml` | 1187 s (spec 1172 s, faults 15 s) |
-| `signoff/lecbiquad_core.toml` | 30 s (pex, lvs, drc, spec, faults) |
-| whole `.ci/run`, installs included | 1240 s |
+| `signoff/lecbiquad.toml` | 1543 s (spec 1386 s, faults 157 s) |
+| `signoff/lecbiquad_core.toml` | 40 s (pex, lvs, drc, spec, faults) |
+| whole `.ci/run`, installs included | 1605 s |
 
-Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints; in
+this run it was empty.
 
 ## Commands
 
