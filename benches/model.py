@@ -76,7 +76,6 @@ ibp 0 {b_p} dc 0 ac 0
 ibn 0 {b_n} dc 0 ac 0
 .control
 set num_threads=1
-save all
 {steps}
 .endc
 .end

@@ -124,6 +124,11 @@ class Corner:
     vdd: float
     iout: np.ndarray  # DAC output current, [range][code]
     points: dict  # CorePoint list for each range
+    flicker: dict = dataclasses.field(init=False)  # K of each core point, [range][code]
+
+    def __post_init__(self):
+        self.flicker = {bank: {point.code: flicker_coefficient(self, point) for point in points}
+                        for bank, points in self.points.items()}
 
 
 # ---- ONE CODE ----
@@ -290,8 +295,9 @@ class Biquad:
         return 20 * math.log10(third / fundamental)
 
 
-def build(corner, points, iout, capacitance, input_capacitance, flicker=True):
-    """The half circuit at IOUT, with the core points' parameters interpolated in log current."""
+def build(corner, points, iout, capacitance, input_capacitance, flicker=None):
+    """The half circuit at IOUT, with the core points' parameters interpolated in log current;
+    flicker holds K of each point by code, or None to leave flicker noise out."""
     points = sorted(points, key=lambda point: point.iout)
     logs = [math.log(point.iout) for point in points]
 
@@ -316,7 +322,7 @@ def build(corner, points, iout, capacitance, input_capacitance, flicker=True):
         buffer_current=iout * between([p.buffer_current / p.iout for p in points]),
         buffer_gain=between([p.buffer_gain for p in points]),
         buffer_pole_hz=iout * between([p.buffer_pole_hz / p.iout for p in points]),
-        flicker=math.exp(between([math.log(flicker_coefficient(corner, p)) for p in points])) if flicker else 0.0,
+        flicker=math.exp(between([math.log(flicker[p.code]) for p in points])) if flicker else 0.0,
     )
 
 
@@ -325,7 +331,7 @@ def flicker_coefficient(corner, point):
     the model's shot noise, at a frequency far below the cutoff, referred through H."""
     if not math.isfinite(point.noise_density):
         raise ValueError(f"code {point.code}: the core point has no noise run")
-    alone = build(corner, [point], point.iout, point.capacitance, point.input_capacitance, flicker=False)
+    alone = build(corner, [point], point.iout, point.capacitance, point.input_capacitance)
     white = alone.noise_density([point.noise_hz], source=False, flicker=False)[0]
     if point.noise_density <= white:
         raise ValueError(f"code {point.code}: the output noise at {point.noise_hz:g} Hz is no more than the shot "
@@ -341,7 +347,8 @@ def biquad(corner, bank, code):
     fraction = code / 63
     return build(corner, corner.points[bank], corner.iout[bank][code],
                  (1 - fraction) * ends[0].capacitance + fraction * ends[63].capacitance,
-                 (1 - fraction) * ends[0].input_capacitance + fraction * ends[63].input_capacitance)
+                 (1 - fraction) * ends[0].input_capacitance + fraction * ends[63].input_capacitance,
+                 corner.flicker[bank])
 
 
 def predict(corner, bank, code, distortion=True):

@@ -186,52 +186,46 @@ class Sweeps:
                  "from the AC sweep of each code (50 points a decade)."]
         return self.header("mono", lines), ["corner", "range", "code", "fc_hz", "dc_gain_db", "peak_db", "status"], rows
 
-    def hd3(self):
+    def collect(self, bench, read):
+        """A row for each point of the bench: read(folder, key) gives its figures and status."""
         rows = []
-        for corner, range_, code, folder in self.points("hd3"):
-            tone, hd3, status = None, None, "ok"
+        for corner, range_, code, folder in self.points(bench):
             try:
-                check_run(folder, "hd3", self.minutes("hd3"), self.faults)
-                tone = read_parameters(folder, ["tone_hz"])["tone_hz"]
-                hd3 = bench_hd3(folder)["hd3_dbc"]
+                figures, status = read(folder, (corner, range_, code))
             except RunFailed as error:
-                status = str(error)
+                figures, status = [], str(error)
             except READ_ERRORS as error:
-                status = f"failed ({error})"
-            rows.append([corner, range_, code, number(tone), number(hd3), status])
+                figures, status = [], f"failed ({error})"
+            rows.append([corner, range_, code, *map(number, figures), status])
+        return rows
+
+    def hd3(self):
+        def read(folder, key):
+            check_run(folder, "hd3", self.minutes("hd3"), self.faults)
+            return [read_parameters(folder, ["tone_hz"])["tone_hz"], bench_hd3(folder)["hd3_dbc"]], "ok"
+
         lines = ["HD3 of a 100 mVpp differential tone at fc/5 (fc from the deck's own AC run), "
                  "by FFT over the last 8 periods after the hold of benches/common.sp."]
-        return self.header("hd3", lines), ["corner", "range", "code", "tone_hz", "hd3_dbc", "status"], rows
+        return (self.header("hd3", lines), ["corner", "range", "code", "tone_hz", "hd3_dbc", "status"],
+                self.collect("hd3", read))
 
     def noise(self):
-        rows = []
-        for corner, range_, code, folder in self.points("noise"):
-            noise, status = None, "ok"
-            try:
-                check_run(folder, "noise", self.minutes("noise"), self.faults)
-                noise = bench_noise(folder)["vn_uvrms"]
-            except RunFailed as error:
-                status = str(error)
-            except READ_ERRORS as error:
-                status = f"failed ({error})"
-            rows.append([corner, range_, code, number(noise), status])
+        def read(folder, key):
+            check_run(folder, "noise", self.minutes("noise"), self.faults)
+            return [bench_noise(folder)["vn_uvrms"]], "ok"
+
         lines = ["Differential output noise by .noise, integrated from 10 Hz to the cutoff of the same run."]
-        return self.header("noise", lines), ["corner", "range", "code", "vn_uvrms", "status"], rows
+        return self.header("noise", lines), ["corner", "range", "code", "vn_uvrms", "status"], self.collect("noise", read)
 
     def step_figures(self, folder):
         text = check_run(folder, "step", self.minutes("step"), self.faults)
         return printed(text, ["startup_us", "overshoot_pct", "settle_us", "p_hold_uw", "idd_hold_ua"])
 
     def step(self):
-        rows = []
-        for corner, range_, code, folder in self.points("step"):
-            figures, status = [None] * 3, "ok"
-            try:
-                found = self.step_figures(folder)
-                figures = [found["startup_us"], found["overshoot_pct"], found["settle_us"]]
-            except RunFailed as error:
-                status = str(error)
-            rows.append([corner, range_, code, *map(number, figures), status])
+        def read(folder, key):
+            found = self.step_figures(folder)
+            return [found["startup_us"], found["overshoot_pct"], found["settle_us"]], "ok"
+
         lines = [
             "Start-up runs from the start of the supply ramp until the outputs' common mode stays within "
             "1 mV of its level at the end of the hold of benches/common.sp.",
@@ -239,20 +233,16 @@ class Sweeps:
             "output step, and settling is to 1 % of it, from the start of the step.",
         ]
         return (self.header("step", lines),
-                ["corner", "range", "code", "startup_us", "overshoot_pct", "settle_us", "status"], rows)
+                ["corner", "range", "code", "startup_us", "overshoot_pct", "settle_us", "status"],
+                self.collect("step", read))
 
     def power(self):
         steps = run_folders(self.out, "step")
-        rows = []
-        for corner, range_, code, folder in self.points("power"):
-            figures, status = [None] * 2, "ok"
-            try:
-                found = printed(check_run(folder, "power", self.minutes("power"), self.faults), ["p_uw", "idd_ua"])
-                figures = [found["p_uw"], found["idd_ua"]]
-                status = self.settled(steps.get((corner, range_, code)), found["p_uw"])
-            except RunFailed as error:
-                status = str(error)
-            rows.append([corner, range_, code, *map(number, figures), status])
+
+        def read(folder, key):
+            found = printed(check_run(folder, "power", self.minutes("power"), self.faults), ["p_uw", "idd_ua"])
+            return [found["p_uw"], found["idd_ua"]], self.settled(steps.get(key), found["p_uw"])
+
         lines = [
             "Supply power and current of the power deck, averaged over the last tenth of the hold of "
             "benches/common.sp after the supply ramp, no signal.",
@@ -260,7 +250,8 @@ class Sweeps:
             f"1.5 times the slow_cold settling). Past {100 * POWER_AGREEMENT:g} % apart the status says unsettled "
             "and gives that settled power.",
         ]
-        return self.header("power", lines), ["corner", "range", "code", "p_uw", "idd_ua", "status"], rows
+        return (self.header("power", lines), ["corner", "range", "code", "p_uw", "idd_ua", "status"],
+                self.collect("power", read))
 
     def settled(self, folder, power):
         try:
