@@ -638,3 +638,9 @@ Design failures
   of its hold). It read the high range 0.2 to 3.6 % low (93.55 uW against 96.04 uW at code 63,
   tt) and the low range at a fraction of its power. It now averages over the last tenth of the
   hold of ``benches/common.sp`` (96.04 uW at that point).
+- The model's first HD3 run stopped on an overflow of the exponential device law: with a zero
+  slope at the operating point, the integrator's first step spanned much of the run and
+  reached VSG far from rest. Each step is now at most a 64th of the tone's period.
+- The model bench first named the core's raw files by code alone, so the high range's runs
+  overwrote the low range's and the parameters were read from the wrong bank. The files now
+  carry the range as well (``core_r{range}_c{code}_*.raw``).
