@@ -35,7 +35,7 @@ responses, HD3, noise and power against the code, start-up, input common mode, t
 agreement and the layout.
 
 Made by the whole `signoff run` of each configuration inside `.ci/run`, on a clean clone of
-commit 89f7af5 with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
+commit e8d83a7 with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
 samples at each corner). The core is the drawn one, extracted by Magic with capacitance only
 (its identical fingers folded, `make extract`), with the n-well junctions of its drawn wells
 hung in `spice/lecbiquad.spice` (Magic extracts no well junction); the DAC, replica and buffers
@@ -87,9 +87,9 @@ of the low range, 450 kHz and 23.3 MHz on the high range.
 
 | configuration | time in that run |
 |---|---|
-| `signoff/lecbiquad.toml` | 1543 s (spec 1386 s, faults 157 s) |
-| `signoff/lecbiquad_core.toml` | 40 s (pex, lvs, drc, spec, faults) |
-| whole `.ci/run`, installs included | 1605 s |
+| `signoff/lecbiquad.toml` | 1480 s (spec 1368 s, faults 112 s) |
+| `signoff/lecbiquad_core.toml` | 29 s (pex, lvs, drc, spec, faults) |
+| whole `.ci/run`, installs included | 1549 s |
 
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints; in
 this run it was empty.
