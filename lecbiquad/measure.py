@@ -7,6 +7,7 @@ from scipy.integrate import trapezoid
 HALF_POWER_DB = 10 * math.log10(2)  # 3.0103 dB
 COHERENCE_CYCLES = 1e-3  # allowed deviation from a whole number of periods
 NOISE_POINTS_PER_DECADE = 1000
+FIT_POINTS = 8  # least points in a biquad fit's band
 
 
 class MeasurementError(ValueError):
@@ -70,6 +71,36 @@ def gain_at_db(freq, h, f):
 
 def attenuation_db(freq, h, f):
     return dc_gain_db(freq, h) - gain_at_db(freq, h, f)
+
+
+def fit_biquad(freq, h, f_low, f_high):
+    """f0 and Q of the poles, and the DC gain, of (b0 + b1 s + b2 s^2) / (1 + s / (Q w0) + s^2 / w0^2)
+    fitted to h from f_low to f_high.
+
+    The numerator takes up feed-forward paths, so that Q is that of the poles whatever zeros
+    lie beyond the band. The fit is linear (Levy's method): it minimises |h D(s) - N(s)| over
+    the band, real and imaginary parts alike."""
+    freq, h = checked_sweep(freq, h, "response")
+    if not freq[0] <= f_low < f_high <= freq[-1]:
+        raise MeasurementError(f"band {f_low:.6g} to {f_high:.6g} Hz does not lie within the sweep "
+                               f"{freq[0]:.6g} to {freq[-1]:.6g} Hz")
+    inside = (freq >= f_low) & (freq <= f_high)
+    if np.count_nonzero(inside) < FIT_POINTS:
+        raise MeasurementError(f"band {f_low:.6g} to {f_high:.6g} Hz holds fewer than {FIT_POINTS} points")
+
+    # unknowns a1, a2, b0, b1, b2 in s normalised to the band's top
+    w_top = 2 * math.pi * f_high
+    s = 2j * math.pi * freq[inside] / w_top
+    h = h[inside]
+    columns = np.stack([h * s, h * s ** 2, -np.ones_like(s), -s, -s ** 2], axis=1)
+    matrix = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([-h.real, -h.imag])
+    (a1, a2, b0, _, _), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if not (a1 > 0 and a2 > 0 and b0 != 0):
+        raise MeasurementError(f"fitted denominator 1 + {a1:.4g} s + {a2:.4g} s^2 (s in units of "
+                               f"{w_top:.4g} rad/s) has no pair of stable poles")
+    w0 = w_top / math.sqrt(a2)
+    return w0 / (2 * math.pi), math.sqrt(a2) / a1, float(b0)
 
 
 # ---- TONES BY FFT ----

@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-from .measure import (MeasurementError, attenuation_db, cutoff_hz, dc_gain_db, hd3_dbc, integrated_noise_vrms,
-                      peaking_db, tone_amplitudes)
+from .measure import (MeasurementError, attenuation_db, cutoff_hz, dc_gain_db, fit_biquad, hd3_dbc,
+                      integrated_noise_vrms, peaking_db, tone_amplitudes)
 from .raw import RawFileError, read_raw
 
 CODES = 64
@@ -17,6 +17,7 @@ RANGES = 2
 MSB_CODE = 32
 REPEAT_CODE = 31
 NOISE_LOW_HZ = 10.0
+Q_BAND = (0.1, 3.0)  # band of the core's biquad fit, in fc
 
 
 class BenchFileError(Exception):
@@ -64,13 +65,22 @@ def waveforms(folder, name):
 # ---- BENCHES ----
 
 def bench_ac(folder):
-    freq, h = transfer(folder, "ac.raw")
+    raw = read_raw(folder / "ac.raw")
+    freq = raw.scale
+    h = (raw["v(outp)"] - raw["v(outn)"]) / (raw["v(inp)"] - raw["v(inn)"])
     fc = cutoff_hz(freq, h)
+
+    # The core's response from its input pins to the active bank's B nodes, which the outputs
+    # follow crosswise
+    core = (raw["coren"] - raw["corep"]) / (raw["v(gp)"] - raw["v(gn)"])
+    f0, q, _ = fit_biquad(freq, core, Q_BAND[0] * fc, Q_BAND[1] * fc)
     return {
         "fc_hz": fc,
         "gain_db": dc_gain_db(freq, h),
         "peak_db": peaking_db(freq, h),
         "atten10_db": attenuation_db(freq, h, 10 * fc),
+        "q_fit": q,
+        "f0_fit_hz": f0,
     }
 
 

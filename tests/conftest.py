@@ -30,14 +30,20 @@ def write_raw(path, plot_name, vectors, complex_values=False):
     pathlib.Path(path).write_bytes(("\n".join(lines) + "\n").encode("ascii") + records.tobytes())
 
 
-def write_ac(path, freq, h, source=1.0):
-    """AC raw file whose differential transfer is h, split evenly over both sides."""
+def write_ac(path, freq, h, source=1.0, core=None):
+    """AC raw file whose differential transfer is h, split evenly over both sides, with the
+    core's B nodes carrying core (h where not given), inverted as the core inverts."""
+    core = h if core is None else core
     write_raw(path, "AC Analysis", {
         "frequency": freq,
         "v(outp)": h * source / 2,
         "v(outn)": -h * source / 2,
         "v(inp)": np.full(len(freq), source / 2, dtype=complex),
         "v(inn)": np.full(len(freq), -source / 2, dtype=complex),
+        "v(gp)": np.full(len(freq), source / 2, dtype=complex),
+        "v(gn)": np.full(len(freq), -source / 2, dtype=complex),
+        "corep": -core * source / 2,
+        "coren": core * source / 2,
     }, complex_values=True)
 
 

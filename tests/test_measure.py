@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import biquad
-from lecbiquad.measure import (MeasurementError, attenuation_db, cutoff_hz, dc_gain_db, hd3_dbc,
+from lecbiquad.measure import (MeasurementError, attenuation_db, cutoff_hz, dc_gain_db, fit_biquad, hd3_dbc,
                                integrated_noise_vrms, peaking_db, tone_amplitudes)
 
 SWEEP = np.geomspace(1e3, 1e9, 6 * 100 + 1)  # 100 points per decade

@@ -59,7 +59,9 @@ def write_parameters(folder, **values):
 def test_ac(capsys, monkeypatch, tmp_path):
     write_ac(tmp_path / "ac.raw", SWEEP, biquad(SWEEP, 4.1e6, 1 / math.sqrt(2), gain=0.85), source=0.2)
     result = post(capsys, monkeypatch, tmp_path, "ac")
-    assert set(result) == {"fc_hz", "gain_db", "peak_db", "atten10_db"}
+    assert set(result) == {"fc_hz", "gain_db", "peak_db", "atten10_db", "q_fit", "f0_fit_hz"}
+    assert result["q_fit"] == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    assert result["f0_fit_hz"] == pytest.approx(4.1e6, rel=1e-3)
     assert result["fc_hz"] == pytest.approx(4.1e6, rel=1e-3)
     assert result["gain_db"] == pytest.approx(20 * math.log10(0.85), abs=0.01)
     assert result["peak_db"] == pytest.approx(0.0, abs=0.01)
@@ -74,6 +76,24 @@ def test_ac_in_current_folder(capsys, monkeypatch, tmp_path):
     assert main(["ac"]) == 0
     result = figures(capsys.readouterr().out)
     assert result["peak_db"] == pytest.approx(20 * math.log10(q / math.sqrt(1 - 1 / (4 * q ** 2))), abs=0.01)
+
+
+def test_ac_q_is_the_cores(capsys, monkeypatch, tmp_path):
+    # A buffer pole at 4 fc behind a Butterworth core: the fit reads the core's B nodes
+    core = biquad(SWEEP, 2e6, 1 / math.sqrt(2), gain=0.95)
+    output = core / (1 + 1j * SWEEP / 8e6)
+    write_ac(tmp_path / "ac.raw", SWEEP, output, core=core)
+    result = post(capsys, monkeypatch, tmp_path, "ac")
+    assert result["q_fit"] == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    assert result["f0_fit_hz"] == pytest.approx(2e6, rel=1e-3)
+
+
+def test_ac_missing_core_vector(capsys, monkeypatch, tmp_path):
+    h = biquad(SWEEP, 1e6, 0.7)
+    write_raw(tmp_path / "ac.raw", "AC Analysis", {"frequency": SWEEP, "v(outp)": h / 2, "v(outn)": -h / 2,
+                                                    "v(inp)": np.full(len(SWEEP), 0.5), "v(inn)": np.full(len(SWEEP), -0.5)},
+              complex_values=True)
+    assert_fails(capsys, monkeypatch, tmp_path, "ac", r"ac\.raw: no vector 'core[pn]'")
 
 
 def test_ac_missing_input_vector(capsys, monkeypatch, tmp_path):
@@ -275,6 +295,8 @@ def test_mono_missing_code(capsys, monkeypatch, tmp_path):
 RLC_DECK = """* differential RLC Butterworth
 .param fc=1meg q=0.70710678 rs=1k twopi=6.283185307179586
 .param ind={rs*q/(twopi*fc)} cap={1/(rs*q*twopi*fc)}
+vgp gp inp 0
+vgn gn inn 0
 vpassp emfp 0 dc 0 ac 0.5 sin(0 0.05 100k)
 vpassn emfn 0 dc 0 ac -0.5 sin(0 -0.05 100k)
 vrejectp inp emfp sin(0 0.05 4meg)
@@ -287,7 +309,9 @@ ln midn outn {ind}
 cn outn 0 {cap}
 .control
 ac dec 50 10 100meg
-write ac.raw v(outp) v(outn) v(inp) v(inn)
+let corep = v(outn)
+let coren = v(outp)
+write ac.raw v(outp) v(outn) v(inp) v(inn) v(gp) v(gn) corep coren
 noise v(outp,outn) vpassp dec 20 10 10meg
 setplot noise1
 write noise.raw onoise_spectrum
@@ -314,6 +338,8 @@ def test_ngspice_ac_noise_tran(tmp_path):
     assert results["gain_db"] == pytest.approx(0.0, abs=0.01)
     assert results["peak_db"] == pytest.approx(0.0, abs=0.01)
     assert results["atten10_db"] == pytest.approx(40.0, abs=0.05)
+    assert results["q_fit"] == pytest.approx(1 / math.sqrt(2), rel=2e-3)
+    assert results["f0_fit_hz"] == pytest.approx(1e6, rel=2e-3)
 
     # thermal noise of both source resistors shaped by |H|^2 up to fc
     boltzmann_4kt = 4 * 1.380649e-23 * 300.15 * 1e3

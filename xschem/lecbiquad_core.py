@@ -12,8 +12,9 @@ BANKS = {
         "m1": (380, 0.18, 38, "width goes to M1: VSG1 + VSG2 hangs on W1 W2, Cgs1 is neutralised"),
         "m2": (2.2, 0.18, 1, "64 units of 2.2 um: VSG2 near 6 UT at fast_hot, every code"),
         "switch": (0.5, 0.13, 1, "a few mV at 64 nA per unit, fast_hot"),
+        "dummy": (0.9, 0.18, 1, "half a unit: its two overlaps make up the Cgd2 that an open segment moves"),
         "c1": (0, "devices alone fill A"),
-        "c2": (4, "B total near 0.55 pF with wires and wells, Q near 0.71 at code 63"),
+        "c2": (2, "B total near 0.55 pF with wires and wells, Q near 0.71 at code 63"),
         "cn1": (4, "cancels Cgs1, bottom plate on the opposite input"),
         "cn2": (3, "cancels Cgs2 of M2"),
     },
@@ -24,6 +25,7 @@ BANKS = {
         "m1": (60, 0.18, 6, "twice a tenth of M1H: headroom, MIM pays for it"),
         "m2": (0.3, 0.18, 1, "64 units of 0.3 um, near the least width"),
         "switch": (0.15, 0.13, 1, "least size, 6 nA per unit"),
+        "dummy": (0.15, 0.18, 1, "half a unit, the least width"),
         "c1": (24, "A total near 1.0 pF with wires and wells"),
         "c2": (12, "B total near 0.5 pF with wires and wells"),
         "cn1": (0, "Cgs1 is 1 % of the node"),
@@ -105,6 +107,21 @@ def draw_side(sheet, bank, side, x, y):
         if k:
             sheet.mos(column, y + 150, "lv_pmos", f"SW{bank}{side}{k}", pmos_units(spec["switch"], units),
                       f"DB{k - 1}", drain, drain, a, (spec["switch"][3] if first and k == 1 else ""))
+
+    # COMPLEMENTARY DUMMIES
+    # Each dummy's joined source and drain sit on its own A while its segment is open and on
+    # B while the segment conducts, so the capacitance that the segment's drain moves between
+    # A and B is moved back.
+    for k, units in enumerate(SEGMENTS[1:], start=1):
+        column = x + 300 + 200 * k
+        node = f"X{bank}{side}{k}"
+        note = spec["dummy"][3] if first and k == 1 else ""
+        sheet.mos(column, y + 300, "lv_pmos", f"M2D{bank}{side}{k}", pmos_units(spec["dummy"], units), a_other,
+                  node, b, node, note)
+        sheet.mos(column, y + 420, "lv_pmos", f"SWA{bank}{side}{k}", pmos_units(spec["switch"], units),
+                  f"D{k - 1}", node, node, a, "as its segment's switch, closed while the bit is 0" if first and k == 1 else "")
+        sheet.mos(column, y + 540, "lv_pmos", f"SWB{bank}{side}{k}", pmos_units(spec["switch"], units),
+                  f"DB{k - 1}", b, b, node, "closed while the bit is 1, bulk on B" if first and k == 1 else "")
 
     # CAPACITORS
     column = x + 1800
