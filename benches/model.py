@@ -10,7 +10,7 @@ import numpy as np
 
 from lecbiquad import model
 from lecbiquad.measure import cutoff_hz
-from lecbiquad.post import mono_figures, transfer
+from lecbiquad.post import mono_figures, noise_groups, transfer
 from lecbiquad.raw import read_raw
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -19,6 +19,7 @@ FILTER_CODES = (0, 7, 31, 63)
 JUDGED_CODES = (0, 63)
 NOISE_HZ = 100.0  # far below every cutoff, where flicker noise rules the output
 BANK_NODES = {0: ("alp", "aln", "blp", "bln"), 1: ("ahp", "ahn", "bhp", "bhn")}
+NOISE_BLOCKS = {"xcore": "core", "xbufp": "buffer", "xbufn": "buffer"}  # instances of the core deck
 
 
 # ---- DECKS ----
@@ -134,7 +135,7 @@ def core_steps(bank, currents, vdd):
                       f"write core_r{bank}_c{code}_{excitation}.raw {nodes}", "destroy all",
                       f"alter {sources[0]} acmag = 0", f"alter {sources[1]} acmag = 0"]
         lines += ["alter vinp acmag = 1", "alter vinn acmag = -1", f"noise v(outp, outn) vinp dec 1 {NOISE_HZ:g} "
-                  f"{10 * NOISE_HZ:g}", "setplot noise1", f"write core_r{bank}_c{code}_noise.raw onoise_spectrum",
+                  f"{10 * NOISE_HZ:g} 1", "setplot noise1", f"write core_r{bank}_c{code}_noise.raw all",
                   "destroy all", "alter vinp acmag = 0", "alter vinn acmag = 0"]
     return "\n".join(lines)
 
@@ -225,13 +226,9 @@ def core_points(folder, bank, currents, vdd, netlist, header):
         if core <= 0:
             raise RuntimeError(f"range {bank}, code {code}: the copy of M0 carries {core:g} A")
         responses = {name: half_response(folder, code, name, bank) for name in ("a", "b", "in")}
-        noise = read_raw(folder / f"core_r{bank}_c{code}_noise.raw")
-        at = np.flatnonzero(np.isclose(noise.scale.real, NOISE_HZ, rtol=1e-6))
-        if at.size != 1:
-            raise RuntimeError(f"range {bank}, code {code}: no noise point at {NOISE_HZ:g} Hz")
-        density = float(noise["onoise_spectrum"].real[at[0]]) ** 2
+        noise = noise_groups(folder / f"core_r{bank}_c{code}_noise.raw", NOISE_HZ, NOISE_BLOCKS)
         points.append(model.CorePoint.from_runs(code, currents[code], core, buffer / 2, vdd, v_a, v_b, v_in,
-                                                responses, (NOISE_HZ, density)))
+                                                responses, (NOISE_HZ, noise)))
     return points
 
 

@@ -410,10 +410,11 @@ def write(args):
     text += ["Distortion, noise and power against the code", "--------------------------------------------", ""]
     text += ["HD3 is for a 100 mVpp differential tone at fc/5, noise is differential at the output from",
              "10 Hz to fc, both extracted (``make sweeps``) with the model beside them. The model reads its",
-             "flicker noise from the core's output noise at 100 Hz in the model bench, and counts the",
-             "buffers' noise as shot noise only. Power is from VDD, averaged at the end of the bias",
-             "settling after a supply ramp. The sweeps ran HD3 and power at codes 0, 15, 31, 47 and 63 and",
-             "noise at code 7 as well (n/a where a code was not in the sweep). The plot is at tt.", ""]
+             "noise from the core's output noise at 100 Hz in the model bench, split by source into the",
+             "channel and flicker noise of the core and of the buffers. Power is from VDD, averaged at the",
+             "end of the bias settling after a supply ramp. The sweeps ran HD3 and power at codes 0, 15, 31,",
+             "47 and 63 and noise at code 7 as well (n/a where a code was not in the sweep). The plot is at",
+             "tt.", ""]
     hd3_cells, noise_cells = sweep_rows(hd3, "hd3_dbc"), sweep_rows(noise, "vn_uvrms")
     power_cells = sweep_rows(power, "p_uw")
     lines = []

@@ -16,6 +16,12 @@ linearly with the code, since each unit of M2 takes its Cgd from A-to-A to A-to-
 opens. The buffer is A0 / (1 + s / wb), and its input conductance is read at B. gds is the
 weak-inversion drain term with channel-length modulation, gds = ID (exp(-VSD / UT) / (UT (1 -
 exp(-VSD / UT))) + 1 / VA).
+
+The noise parameters come from the core run's output noise, split by source. The channel noise
+of M0, M1 and M2 is their shot noise times one factor, since the kit's PMOS gives well above
+2 q ID in weak inversion. The buffers' channel noise is the shot noise of their current in both
+follower and sink, times a factor of its own. Flicker noise is K / f in M2's drain current and
+in the current into each buffer's output.
 """
 import dataclasses
 import math
@@ -26,6 +32,7 @@ from scipy import integrate, optimize
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 SOURCE_OHMS = 1e3  # each side of the testbenches' 2 kOhm source
+LOAD_FARADS = 1e-12  # each output's load in the testbenches
 NOISE_LOW_HZ = 10.0
 TONE_VOLTS = 25e-3  # each side of a 100 mVpp differential tone
 LAW_HZ = {0: 34e3, 1: 360e3}  # cutoff per unit of code at tt, to place the probe frequency
@@ -71,12 +78,13 @@ class CorePoint:
     buffer_gain: float
     buffer_pole_hz: float
     noise_hz: float = math.nan  # where the output noise was read, in the flicker region
-    noise_density: float = math.nan  # differential output noise there, V^2/Hz
+    noise: dict = None  # differential output noise there by NOISE_GROUPS, V^2/Hz
 
     @classmethod
     def from_runs(cls, code, iout, drain_current, buffer_current, vdd, v_a, v_b, v_in, responses, noise=None):
         """responses: half-circuit voltages for a current into A, a current into B, and the input driven;
-        noise: (frequency, density) of the differential output noise with the inputs held."""
+        noise: (frequency, {group: density}) of the differential output noise with the inputs held, each
+        of NOISE_GROUPS summed over its devices."""
         probe = -1  # the last point of each run, at the probe frequency
         frequency = responses["a"]["frequency"][probe]
         impedance = np.array([[responses["a"]["a"][probe], responses["b"]["a"][probe]],
@@ -93,7 +101,7 @@ class CorePoint:
 
         return cls(code, iout, drain_current, buffer_current, vdd, v_a, v_b, v_in, frequency,
                    admittance.real, admittance.imag / omega, input_admittance.real, input_admittance.imag / omega,
-                   gain, pole, *(noise or (math.nan, math.nan)))
+                   gain, pole, *(noise or (math.nan, None)))
 
     def devices(self, temperature):
         """n, VSD and VA of M1 and M2 and the conductance left at B, from G.
@@ -124,11 +132,11 @@ class Corner:
     vdd: float
     iout: np.ndarray  # DAC output current, [range][code]
     points: dict  # CorePoint list for each range
-    flicker: dict = dataclasses.field(init=False)  # K of each core point, [range][code]
+    noise: dict = dataclasses.field(init=False)  # noise parameters of each core point, [range][code]
 
     def __post_init__(self):
-        self.flicker = {bank: {point.code: flicker_coefficient(self, point) for point in points}
-                        for bank, points in self.points.items()}
+        self.noise = {bank: {point.code: noise_parameters(self, point) for point in points}
+                      for bank, points in self.points.items()}
 
 
 # ---- ONE CODE ----
@@ -151,7 +159,10 @@ class Biquad:
     buffer_current: float
     buffer_gain: float
     buffer_pole_hz: float
-    flicker: float = 0.0  # input-referred differential flicker noise, K in K / f, V^2
+    channel_factor: float = 1.0  # channel noise of M0, M1 and M2 against their shot noise
+    buffer_factor: float = 1.0  # each buffer's channel noise against 2 x 2 q of its current
+    flicker: float = 0.0  # K of M2's flicker current noise K / f, each side, A^2
+    buffer_flicker: float = 0.0  # K of each buffer's flicker current noise into its output, A^2
 
     @property
     def ut(self):
@@ -221,27 +232,38 @@ class Biquad:
         return optimize.brentq(lambda f: abs(self.response(f)[0]) - level, grid[k - 1], grid[k], xtol=1e-6 * f0)
 
     # NOISE
+    def noise_gains(self, frequency):
+        """Squared gains to the differential output from a current of one side: M1's and M2's drain
+        current, M0's, the current into one buffer's output, and from the differential input."""
+        impedance, _ = self.nodes(frequency)
+        buffer = self.buffer(frequency)
+        output_admittance = 2 * math.pi * (self.buffer_pole_hz + 1j * frequency) * LOAD_FARADS
+        return {"m1": abs(buffer * impedance[1, 0]) ** 2,
+                "m2": abs(buffer * (impedance[1, 0] - impedance[1, 1])) ** 2,
+                "m0": abs(buffer * impedance[1, 1]) ** 2,
+                "buffer": 1 / abs(output_admittance) ** 2,
+                "input": abs(self.response(frequency)[0]) ** 2}
+
+    def shot_density(self, gains):
+        """Shot noise of M0, M1 and M2 of both sides at the output, V^2/Hz."""
+        return 2 * sum(2 * CHARGE * self.drain_current * shot_factor(self.vsd[name], self.ut) * gains[name]
+                       for name in ("m0", "m1", "m2"))
+
+    def buffer_shot_density(self, gains):
+        """Shot noise of both buffers' current, follower and sink, at the output, V^2/Hz."""
+        return 2 * 2 * 2 * CHARGE * self.buffer_current * gains["buffer"]
+
     def noise_density(self, frequency, source=True, flicker=True):
-        """Differential output noise in V^2/Hz: shot noise of M0, M1, M2 and the buffers, the source
-        resistors, and the flicker noise referred to the input as K / f."""
+        """Differential output noise in V^2/Hz: channel noise of M0, M1, M2 and the buffers, the source
+        resistors, and the flicker noise of M2 and the buffers."""
         kt = BOLTZMANN * (self.temperature + 273.15)
-        load = 1e-12
-        output_conductance = 2 * math.pi * self.buffer_pole_hz * load
         density = np.zeros(len(frequency))
         for k, f in enumerate(frequency):
-            impedance, _ = self.nodes(f)
-            buffer = self.buffer(f)
-            to_output = {
-                "m1": buffer * impedance[1, 0],
-                "m2": buffer * (impedance[1, 0] - impedance[1, 1]),
-                "m0": buffer * impedance[1, 1],
-            }
-            core = sum(2 * CHARGE * self.drain_current * shot_factor(self.vsd[name], self.ut) * abs(gain) ** 2
-                       for name, gain in to_output.items())
-            gain = abs(self.response(f)[0]) ** 2
-            resistors = 4 * kt * SOURCE_OHMS * gain if source else 0.0
-            follower_and_sink = 2 * 2 * CHARGE * self.buffer_current / abs(output_conductance + 2j * math.pi * f * load) ** 2
-            density[k] = 2 * (core + resistors + follower_and_sink) + (gain * self.flicker / f if flicker else 0.0)
+            gains = self.noise_gains(f)
+            channel = self.channel_factor * self.shot_density(gains) + self.buffer_factor * self.buffer_shot_density(gains)
+            resistors = 2 * 4 * kt * SOURCE_OHMS * gains["input"] if source else 0.0
+            low = 2 * (self.flicker * gains["m2"] + self.buffer_flicker * gains["buffer"]) / f if flicker else 0.0
+            density[k] = channel + resistors + low
         return density
 
     def noise_uvrms(self, f_high):
@@ -295,9 +317,9 @@ class Biquad:
         return 20 * math.log10(third / fundamental)
 
 
-def build(corner, points, iout, capacitance, input_capacitance, flicker=None):
+def build(corner, points, iout, capacitance, input_capacitance, noise=None):
     """The half circuit at IOUT, with the core points' parameters interpolated in log current;
-    flicker holds K of each point by code, or None to leave flicker noise out."""
+    noise holds each point's noise parameters by code, or None for shot noise alone."""
     points = sorted(points, key=lambda point: point.iout)
     logs = [math.log(point.iout) for point in points]
 
@@ -306,6 +328,13 @@ def build(corner, points, iout, capacitance, input_capacitance, flicker=None):
 
     devices = [point.devices(corner.temperature) for point in points]
     drain_current = iout * between([p.drain_current / p.iout for p in points])
+    noise_values = {}
+    if noise:
+        values = [noise[p.code] for p in points]
+        noise_values = {"channel_factor": between([v["channel_factor"] for v in values]),
+                        "buffer_factor": between([v["buffer_factor"] for v in values]),
+                        "flicker": math.exp(between([math.log(v["flicker"]) for v in values])),
+                        "buffer_flicker": math.exp(between([math.log(v["buffer_flicker"]) for v in values]))}
     return Biquad(
         temperature=corner.temperature,
         vdd=corner.vdd,
@@ -322,22 +351,34 @@ def build(corner, points, iout, capacitance, input_capacitance, flicker=None):
         buffer_current=iout * between([p.buffer_current / p.iout for p in points]),
         buffer_gain=between([p.buffer_gain for p in points]),
         buffer_pole_hz=iout * between([p.buffer_pole_hz / p.iout for p in points]),
-        flicker=math.exp(between([math.log(flicker[p.code]) for p in points])) if flicker else 0.0,
+        **noise_values,
     )
 
 
-def flicker_coefficient(corner, point):
-    """K of the input-referred flicker noise K / f: what the core run's output noise holds beyond
-    the model's shot noise, at a frequency far below the cutoff, referred through H."""
-    if not math.isfinite(point.noise_density):
-        raise ValueError(f"code {point.code}: the core point has no noise run")
+NOISE_GROUPS = ("core_channel", "core_flicker", "buffer_channel", "buffer_flicker")
+
+
+def noise_parameters(corner, point):
+    """Noise factors and flicker K of one core point: each group of the core run's output noise,
+    read far below the cutoff, over its gain in the model's half circuit at that frequency.
+
+    Nearly all of the core's flicker noise is M2's, the smallest device, so the core's flicker
+    is taken as M2's drain current noise, whose gain rises towards the cutoff faster than H."""
+    if not isinstance(point.noise, dict):
+        raise ValueError(f"code {point.code}: the core point has no noise by group")
+    for group in NOISE_GROUPS:
+        value = point.noise.get(group, math.nan)
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"code {point.code}: the core run's {group.replace('_', ' ')} noise at "
+                             f"{point.noise_hz:g} Hz is {value:g}")
     alone = build(corner, [point], point.iout, point.capacitance, point.input_capacitance)
-    white = alone.noise_density([point.noise_hz], source=False, flicker=False)[0]
-    if point.noise_density <= white:
-        raise ValueError(f"code {point.code}: the output noise at {point.noise_hz:g} Hz is no more than the shot "
-                         "noise, so it holds no flicker noise to read")
-    gain = abs(alone.response(point.noise_hz)[0]) ** 2
-    return (point.noise_density - white) * point.noise_hz / gain
+    gains = alone.noise_gains(point.noise_hz)
+    return {
+        "channel_factor": point.noise["core_channel"] / alone.shot_density(gains),
+        "buffer_factor": point.noise["buffer_channel"] / alone.buffer_shot_density(gains),
+        "flicker": point.noise["core_flicker"] * point.noise_hz / (2 * gains["m2"]),
+        "buffer_flicker": point.noise["buffer_flicker"] * point.noise_hz / (2 * gains["buffer"]),
+    }
 
 
 def biquad(corner, bank, code):
@@ -348,7 +389,7 @@ def biquad(corner, bank, code):
     return build(corner, corner.points[bank], corner.iout[bank][code],
                  (1 - fraction) * ends[0].capacitance + fraction * ends[63].capacitance,
                  (1 - fraction) * ends[0].input_capacitance + fraction * ends[63].input_capacitance,
-                 corner.flicker[bank])
+                 corner.noise[bank])
 
 
 def predict(corner, bank, code, distortion=True):
@@ -362,7 +403,8 @@ def predict(corner, bank, code, distortion=True):
         "f0_hz": f0, "q": q, "fc_hz": fc, "dc_gain_db": filter_.dc_gain_db(),
         "noise_uvrms": filter_.noise_uvrms(fc),
         "hd3_dbc": filter_.hd3_dbc(math.floor(fc / 5 / 100) * 100) if distortion else math.nan,
-        "flicker_v2": filter_.flicker,
+        "channel_factor": filter_.channel_factor, "buffer_factor": filter_.buffer_factor,
+        "flicker_a2": filter_.flicker,
     }
 
 
@@ -373,7 +415,7 @@ def sweep(corner, distortion_codes=None):
 
 
 COLUMNS = ("range", "code", "iout_a", "id_a", "gm1_s", "gm2_s", "c1_f", "c2_f", "f0_hz", "q", "fc_hz",
-           "dc_gain_db", "noise_uvrms", "hd3_dbc", "flicker_v2")
+           "dc_gain_db", "noise_uvrms", "hd3_dbc", "channel_factor", "buffer_factor", "flicker_a2")
 
 
 def write_table(path, table, corner_name):

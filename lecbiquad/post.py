@@ -10,13 +10,18 @@ import numpy as np
 
 from .measure import (MeasurementError, attenuation_db, cutoff_hz, dc_gain_db, hd3_dbc, integrated_noise_vrms,
                       peaking_db, tone_amplitudes)
-from .raw import RawFileError, read_raw
+from .raw import RawFileError, read_noise_sources, read_raw
 
 CODES = 64
 RANGES = 2
 MSB_CODE = 32
 REPEAT_CODE = 31
 NOISE_LOW_HZ = 10.0
+
+# Noise sources by the deck's instance and the device model's label. PSP labels its channel noise
+# idid and igig (the part carried with the induced gate noise) and its flicker noise flicker.
+NOISE_SOURCE = re.compile(r"onoise_\w\.([^.]+)\..*_(idid|igig|ididedge|flicker)")
+NOISE_LEFT = 0.01  # share of the output noise that may lie outside the groups
 
 
 class BenchFileError(Exception):
@@ -103,6 +108,33 @@ def bench_noise(folder):
     fc = cutoff_hz(freq, h)
     vrms = integrated_noise_vrms(noise.scale, noise["onoise_spectrum"], NOISE_LOW_HZ, fc)
     return {"vn_uvrms": vrms * 1e6}
+
+
+def noise_groups(path, frequency, blocks):
+    """Output noise density at one frequency of each block's channel and flicker noise, V^2/Hz, as
+    {block_channel, block_flicker}, from a noise plot written with every source. blocks maps the
+    deck's instance names to block names. Every group must hold noise, and the groups together
+    must hold the whole output noise."""
+    scale, sources = read_noise_sources(path)
+    at = np.flatnonzero(np.isclose(scale, frequency, rtol=1e-6))
+    if at.size != 1:
+        raise MeasurementError(f"{path}: no noise point at {frequency:g} Hz")
+    if "onoise_spectrum" not in sources:
+        raise MeasurementError(f"{path}: no onoise_spectrum")
+    groups = {f"{block}_{kind}": 0.0 for block in blocks.values() for kind in ("channel", "flicker")}
+    for name, power in sources.items():
+        match = NOISE_SOURCE.fullmatch(name)
+        if match and match.group(1) in blocks:
+            kind = "flicker" if match.group(2) == "flicker" else "channel"
+            groups[f"{blocks[match.group(1)]}_{kind}"] += float(power[at[0]])
+    empty = [group for group, value in groups.items() if not value > 0]
+    if empty:
+        raise MeasurementError(f"{path}: no {', '.join(empty)} noise at {frequency:g} Hz")
+    left = 1 - sum(groups.values()) / float(sources["onoise_spectrum"][at[0]])
+    if abs(left) > NOISE_LEFT:
+        raise MeasurementError(f"{path}: {100 * left:.3g} % of the output noise at {frequency:g} Hz lies outside "
+                               "the groups")
+    return groups
 
 
 def bench_mono(folder):

@@ -93,6 +93,47 @@ def read_raw(path):
     return RawData(path, fields["plotname"], scale_name, vectors)
 
 
+def read_noise_sources(path):
+    """Frequency and the power density of every source in a noise plot written with 'write FILE all'
+    after a noise run with pts_per_summary, by lower-case name. ngspice gives two sources of one
+    device the same name where the model labels them alike (PSP's channel and edge flicker noise),
+    so a repeated name holds the sum of their power."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RawFileError(path, "file not found")
+    content = path.read_bytes()
+    if not content:
+        raise RawFileError(path, "file is empty")
+
+    header, data_format, data = split_header(path, content)
+    fields, names = parse_header(path, header, repeats=True)
+    is_complex = "complex" in fields["flags"].lower()
+    points = fields["points"]
+    check_data_size(path, data_format, data, points, len(names), is_complex)
+    if names[0] != "frequency":
+        raise RawFileError(path, f"first vector is {names[0]!r}, not frequency")
+    if data_format == "binary":
+        values = np.frombuffer(data, dtype="<c16" if is_complex else "<f8").reshape(points, len(names))
+    else:
+        rows = data.decode("ascii").split()
+        rows = [rows[point * (len(names) + 1) + 1:(point + 1) * (len(names) + 1)] for point in range(points)]
+        try:
+            values = np.array([[complex(*map(float, token.split(","))) if is_complex else float(token)
+                                for token in row] for row in rows])
+        except (TypeError, ValueError):
+            raise RawFileError(path, "values section holds a value that is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise RawFileError(path, "holds values that are not finite")
+
+    frequency = values[:, 0].real
+    if np.any(np.diff(frequency) <= 0):
+        raise RawFileError(path, "frequency is not strictly increasing")
+    power = {}
+    for index, name in enumerate(names[1:], start=1):
+        power[name] = power.get(name, 0.0) + np.abs(values[:, index]) ** 2
+    return frequency, power
+
+
 def split_header(path, content):
     marks = [(content.find(mark), mark) for mark in (BINARY_MARK, ASCII_MARK)]
     marks = [(position, mark) for position, mark in marks if position >= 0]
@@ -107,7 +148,7 @@ def split_header(path, content):
     return header, data_format, content[position + len(mark):]
 
 
-def parse_header(path, header):
+def parse_header(path, header, repeats=False):
     lines = header.splitlines()
     fields = {}
     names = []
@@ -132,7 +173,7 @@ def parse_header(path, header):
         raise RawFileError(path, "header says the file holds no points")
     if len(names) != fields["variables"] or len(names) < 2:
         raise RawFileError(path, f"header lists {len(names)} variables but says {fields['variables']}")
-    if len(set(names)) != len(names):
+    if not repeats and len(set(names)) != len(names):
         raise RawFileError(path, "header lists a variable twice")
     return fields, names
 

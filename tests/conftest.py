@@ -10,9 +10,11 @@ VECTOR_TYPES = {"frequency": "frequency", "time": "time", "onoise_spectrum": "vo
 # ---- WRITER OF NGSPICE BINARY RAW FILES ----
 
 def write_raw(path, plot_name, vectors, complex_values=False):
-    """Write vectors, the scale first, as ngspice's write command does in binary."""
-    names = list(vectors)
-    points = len(vectors[names[0]])
+    """Write vectors, the scale first, as ngspice's write command does in binary; vectors is a dict
+    or a list of (name, values) pairs, which may repeat a name as ngspice's noise plots do."""
+    pairs = list(vectors.items()) if isinstance(vectors, dict) else list(vectors)
+    names = [name for name, _ in pairs]
+    points = len(pairs[0][1])
     lines = [
         "Title: lecbiquad test vectors",
         f"Plotname: {plot_name}",
@@ -26,7 +28,7 @@ def write_raw(path, plot_name, vectors, complex_values=False):
 
     # one record per point, each variable as one double or a real and imaginary pair
     dtype = "<c16" if complex_values else "<f8"
-    records = np.column_stack([np.asarray(vectors[name], dtype=dtype) for name in names])
+    records = np.column_stack([np.asarray(values, dtype=dtype) for _, values in pairs])
     pathlib.Path(path).write_bytes(("\n".join(lines) + "\n").encode("ascii") + records.tobytes())
 
 

@@ -8,6 +8,11 @@ from lecbiquad import model
 UT = model.thermal_volts(27.0)
 
 
+def near(value, rel=1e-3):
+    """pytest.approx without its absolute tolerance of 1e-12, which would pass any small figure."""
+    return pytest.approx(value, rel=rel, abs=0)
+
+
 def ideal(capacitance=((1e-12, 0.0), (0.0, 0.5e-12)), current=1e-6, n=1.35):
     return model.Biquad(
         temperature=27.0, vdd=1.2, drain_current=current, n1=n, n2=n, early={"m1": 1e9, "m2": 1e9}, load=0.0,
@@ -81,29 +86,121 @@ def test_capacitance_moves_linearly_with_the_code():
 
         responses = synthetic_responses(conductance, capacitance, input_admittance, 0.97, 1e9, 1e6)
         points.append(model.CorePoint.from_runs(code, 1e-6 * (code + 1), 1e-6 * (code + 1), 9e-6 * (code + 1),
-                                                1.2, 0.6, 0.9, 0.25, responses, (100.0, 1e-12)))
+                                                1.2, 0.6, 0.9, 0.25, responses, (100.0, GOOD_GROUPS)))
     iout = np.tile(1e-6 * np.arange(1, 65), (2, 1))
     corner = model.Corner(27.0, 1.2, iout, {0: points, 1: points})
-    assert model.biquad(corner, 0, 0).capacitance[0, 0] == pytest.approx(0.8e-12)
-    assert model.biquad(corner, 0, 63).capacitance[0, 0] == pytest.approx(1.0e-12)
-    assert model.biquad(corner, 0, 21).capacitance[0, 0] == pytest.approx(0.8e-12 + 0.2e-12 / 3)
+    assert model.biquad(corner, 0, 0).capacitance[0, 0] == near(0.8e-12, rel=1e-6)
+    assert model.biquad(corner, 0, 63).capacitance[0, 0] == near(1.0e-12, rel=1e-6)
+    assert model.biquad(corner, 0, 21).capacitance[0, 0] == near(0.8e-12 + 0.2e-12 / 3, rel=1e-6)
 
 
-def test_flicker_is_read_back_from_the_output_noise():
+# ---- NOISE ----
+
+def test_noise_gains_far_below_the_cutoff():
+    # M0's current flows on through M2 and M1, so with gm1 = gm2 it leaves B where it was
     biquad = ideal()
-    flicker = 4e-9
-    biquad.flicker = flicker
-    density = biquad.noise_density([100.0], source=False)[0]
-    biquad.flicker = 0.0
-    assert density > biquad.noise_density([100.0], source=False)[0]
     gm = 1e-6 / (1.35 * UT)
+    gains = biquad.noise_gains(1.0)
+    assert gains["m1"] == near(1 / gm ** 2, rel=1e-3)
+    assert gains["m2"] == near(1 / gm ** 2, rel=1e-3)
+    assert gains["m0"] < 1e-6 / gm ** 2
+    assert gains["input"] == near(1.0, rel=1e-3)
+    assert gains["buffer"] == near(1 / (2 * math.pi * 1e15 * 1e-12) ** 2)
+
+
+def test_noise_gains_at_the_natural_frequency():
+    # vB = -i g / D for M1, -i (s C1 + g) / D for M2 and i s C1 / D for M0, D = g^2 + g s C1 + s^2 C1 C2
+    biquad = ideal()
+    gm = 1e-6 / (1.35 * UT)
+    f0, _ = biquad.natural()
+    omega_c1 = 2 * math.pi * f0 * 1e-12
+    gains = biquad.noise_gains(f0)
+    assert gains["m1"] == near(1 / omega_c1 ** 2)
+    assert gains["m2"] == near((gm ** 2 + omega_c1 ** 2) / (gm * omega_c1) ** 2)
+    assert gains["m0"] == near(1 / gm ** 2)
+
+
+def test_noise_gain_of_m2_runs_from_b_to_a():
+    # M1's channel-length modulation makes the direction count; the half circuit's KCL with a
+    # noise current from B to A, written from the device equations
+    biquad = ideal()
+    biquad.early = {"m1": 0.1, "m2": 1e9}
+    gm1 = gm2 = 1e-6 / (1.35 * UT)
+    gds1 = 1e-6 / 0.1
+    f0, _ = biquad.natural()
+    s = 2j * math.pi * f0
+    nodes = np.array([[s * 1e-12 + gm1 + gds1 - gm2, -gm2], [gm2, s * 0.5e-12 + gm2]])
+    v_b = np.linalg.solve(nodes, [1.0, -1.0])[1]
+    assert biquad.noise_gains(f0)["m2"] == near(abs(v_b) ** 2, rel=1e-3)
+
+
+def test_noise_density_by_source():
+    biquad = ideal()
+    biquad.buffer_pole_hz = 1e8
+    gm = 1e-6 / (1.35 * UT)
+    output_conductance = 2 * math.pi * 1e8 * 1e-12
+    q = model.CHARGE
+
+    def density(frequency=1.0, source=False, low=True, **values):
+        for name in ("channel_factor", "buffer_factor", "flicker", "buffer_flicker"):
+            setattr(biquad, name, values.get(name, 0.0))
+        return biquad.noise_density([frequency], source=source, flicker=low)[0]
+
+    # both sides' M1 and M2, both buffers' follower and sink
+    assert density(channel_factor=1.7) == near(1.7 * 2 * 2 * (2 * q * 1e-6) / gm ** 2, rel=1e-3)
+    assert density(buffer_factor=0.6) == near(0.6 * 2 * 2 * (2 * q * 1e-6) / output_conductance ** 2,
+                                                       rel=1e-6)
+    assert density(10.0, flicker=3e-21) == near(2 * 3e-21 / gm ** 2 / 10.0, rel=1e-3)
+    assert density(10.0, buffer_flicker=2e-20) == near(2 * 2e-20 / output_conductance ** 2 / 10.0, rel=1e-6)
+    assert density(10.0, low=False, flicker=3e-21, buffer_flicker=2e-20) == 0.0
+    kt = model.BOLTZMANN * 300.15
+    assert density(source=True) == near(2 * 4 * kt * model.SOURCE_OHMS, rel=1e-3)
+
+
+def noise_point(groups, gm=1e-6 / UT, buffer_pole=1e8):
     conductance = np.array([[0.0, -gm], [gm, gm]])
     capacitance = np.array([[1e-12, 0.0], [0.0, 0.5e-12]])
 
     def input_admittance(f):
         return np.array([-gm, 0.0])
 
-    responses = synthetic_responses(conductance, capacitance, input_admittance, 1.0, 1e15, 1e6)
-    point = model.CorePoint.from_runs(63, 1e-6, 1e-6, 1e-6, 1.2, 0.6, 0.9, 0.25, responses, (100.0, density))
+    responses = synthetic_responses(conductance, capacitance, input_admittance, 1.0, buffer_pole, 1e6)
+    return model.CorePoint.from_runs(63, 1e-6, 1e-6, 2e-6, 1.2, 0.6, 0.9, 0.25, responses, (100.0, groups))
+
+
+def test_noise_parameters_are_read_back():
+    gm = 1e-6 / UT
+    q = model.CHARGE
+    output_conductance = 2 * math.pi * 1e8 * 1e-12
+    groups = {
+        "core_channel": 1.7 * 2 * 2 * (2 * q * 1e-6) / gm ** 2,
+        "core_flicker": 2 * 3e-21 / gm ** 2 / 100.0,
+        "buffer_channel": 0.6 * 2 * 2 * (2 * q * 2e-6) / output_conductance ** 2,
+        "buffer_flicker": 2 * 2e-20 / output_conductance ** 2 / 100.0,
+    }
+    point = noise_point(groups)
     corner = model.Corner(27.0, 1.2, np.full((2, 64), 1e-6), {0: [point], 1: [point]})
-    assert model.flicker_coefficient(corner, point) == pytest.approx(flicker, rel=0.02)
+    read = corner.noise[0][63]
+    assert read["channel_factor"] == near(1.7, rel=1e-3)
+    assert read["buffer_factor"] == near(0.6, rel=1e-3)
+    assert read["flicker"] == near(3e-21, rel=1e-3)
+    assert read["buffer_flicker"] == near(2e-20, rel=1e-3)
+    filter_ = model.build(corner, [point], 1e-6, point.capacitance, point.input_capacitance, corner.noise[0])
+    assert filter_.channel_factor == near(1.7, rel=1e-3)
+    assert filter_.flicker == near(3e-21, rel=1e-3)
+
+
+GOOD_GROUPS = {"core_channel": 1e-15, "core_flicker": 1e-13, "buffer_channel": 1e-17, "buffer_flicker": 1e-16}
+
+
+@pytest.mark.parametrize("groups, message", [
+    (None, "no noise by group"),
+    (1e-12, "no noise by group"),
+    ({name: value for name, value in GOOD_GROUPS.items() if name != "buffer_flicker"}, "buffer flicker noise"),
+    ({**GOOD_GROUPS, "core_channel": -1e-15}, "core channel noise"),
+    ({**GOOD_GROUPS, "core_flicker": math.nan}, "core flicker noise"),
+])
+def test_noise_parameters_need_every_group(groups, message):
+    point = noise_point(groups)
+    with pytest.raises(ValueError, match=message):
+        model.Corner(27.0, 1.2, np.full((2, 64), 1e-6), {0: [point], 1: [point]})

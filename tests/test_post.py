@@ -10,7 +10,8 @@ import pytest
 from scipy.integrate import quad
 
 from conftest import biquad, run_ngspice, write_ac, write_raw, write_transient
-from lecbiquad.post import main, mono_figures
+from lecbiquad.measure import MeasurementError
+from lecbiquad.post import main, mono_figures, noise_groups
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SWEEP = np.geomspace(10, 1e9, 8 * 50 + 1)
@@ -194,6 +195,64 @@ def test_noise_band_not_covered(capsys, monkeypatch, tmp_path):
     write_raw(tmp_path / "noise.raw", "Noise Spectral Density Curves",
               {"frequency": freq, "onoise_spectrum": np.full(len(freq), 100e-9)})
     assert_fails(capsys, monkeypatch, tmp_path, "noise", "not covered")
+
+
+# ---- NOISE BY SOURCE ----
+
+BLOCKS = {"xcore": "core", "xbufp": "buffer", "xbufn": "buffer"}
+
+
+def write_sources(path, sources, left=0.0):
+    """A noise plot at 100 Hz and 1 kHz from (name, density at 100 Hz) pairs, V/rtHz, falling as 1/f,
+    with each device's total ahead of its parts as ngspice writes it. left adds to onoise_spectrum
+    a share of power from no listed source."""
+    scale = np.array([1.0, 0.1])
+    total = sum(value ** 2 for _, value in sources) / (1 - left)
+    devices = {}
+    for name, value in sources:
+        device = name.rsplit("_", 1)[0]
+        devices[device] = devices.get(device, 0.0) + value ** 2
+    pairs = [(device, math.sqrt(power) * scale) for device, power in devices.items()]
+    pairs += [(name, value * scale) for name, value in sources]
+    write_raw(path, "Noise Spectral Density Curves",
+              [("frequency", [100.0, 1000.0]), ("onoise_spectrum", math.sqrt(total) * scale)] + pairs)
+
+
+SOURCES = [
+    ("onoise_n.xcore.xm7.nsg13_lv_pmos_idid", 3e-8),
+    ("onoise_n.xcore.xm7.nsg13_lv_pmos_igig", 2e-8),
+    ("onoise_n.xcore.xm7.nsg13_lv_pmos_flicker", 4e-7),
+    ("onoise_n.xcore.xm7.nsg13_lv_pmos_flicker", 3e-7),  # PSP's edge flicker has the same label
+    ("onoise_n.xcore.xm7.nsg13_lv_pmos_rgate", 1e-9),
+    ("onoise_n.xbufp.xms[0].nsg13_hv_nmos_idid", 1e-8),
+    ("onoise_n.xbufn.xmfh.nsg13_lv_nmos_flicker", 5e-8),
+    ("onoise_n.xreplica.xmd.nsg13_hv_nmos_idid", 1e-9),
+]
+
+
+def test_noise_groups(tmp_path):
+    path = tmp_path / "noise.raw"
+    write_sources(path, SOURCES)
+    groups = noise_groups(path, 100.0, BLOCKS)
+    assert groups == {
+        "core_channel": pytest.approx(3e-8 ** 2 + 2e-8 ** 2, rel=1e-9, abs=0),
+        "core_flicker": pytest.approx(4e-7 ** 2 + 3e-7 ** 2, rel=1e-9, abs=0),
+        "buffer_channel": pytest.approx(1e-8 ** 2, rel=1e-9, abs=0),
+        "buffer_flicker": pytest.approx(5e-8 ** 2, rel=1e-9, abs=0),
+    }
+    assert noise_groups(path, 1000.0, BLOCKS)["core_flicker"] == pytest.approx((4e-7 ** 2 + 3e-7 ** 2) / 100, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("sources, left, frequency, message", [
+    ([source for source in SOURCES if "xbufn" not in source[0]], 0.0, 100.0, "no buffer_flicker noise"),
+    (SOURCES, 0.02, 100.0, "outside the groups"),
+    (SOURCES, 0.0, 150.0, "no noise point at 150 Hz"),
+])
+def test_noise_groups_fail(tmp_path, sources, left, frequency, message):
+    path = tmp_path / "noise.raw"
+    write_sources(path, sources, left)
+    with pytest.raises(MeasurementError, match=message):
+        noise_groups(path, frequency, BLOCKS)
 
 
 # ---- MONO ----

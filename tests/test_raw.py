@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import run_ngspice, write_raw
-from lecbiquad.raw import RawFileError, read_raw
+from lecbiquad.raw import RawFileError, read_noise_sources, read_raw
 
 RC_S = 1e3 * 1e-9
 
@@ -172,3 +172,63 @@ def test_first_vector_not_a_scale(tmp_path):
     write_raw(path, "Transient Analysis", {"v(outp)": [0.0, 1.0], "time": [0.0, 1e-9]})
     with pytest.raises(RawFileError, match="not a frequency or time scale"):
         read_raw(path)
+
+
+# ---- NOISE SOURCES ----
+
+NOISE_DECK = """* resistor noise of a differential RC low-pass, by source
+vinp inp 0 dc 0 ac 0.5
+vinn inn 0 dc 0 ac -0.5
+rp inp outp 1k
+cp outp 0 1n
+rn inn outn 2k
+cn outn 0 1n
+.control
+noise v(outp, outn) vinp dec 10 1k 1meg 1
+setplot noise1
+write noise.raw all
+.endc
+.end
+"""
+
+
+def test_noise_sources_of_ngspice(tmp_path):
+    run_ngspice(tmp_path, NOISE_DECK)
+    frequency, sources = read_noise_sources(tmp_path / "noise.raw")
+    assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e6)
+    kt4 = 4 * 1.380649e-23 * 300.15
+    for name, ohms in (("onoise_rp", 1e3), ("onoise_rn", 2e3)):
+        expected = kt4 * ohms / (1 + (2 * math.pi * frequency * ohms * 1e-9) ** 2)
+        assert np.allclose(sources[name], expected, rtol=1e-3, atol=0)
+    assert np.allclose(sources["onoise_rp"] + sources["onoise_rn"], sources["onoise_spectrum"], rtol=1e-6, atol=0)
+
+
+def test_noise_sources_sum_a_repeated_name(tmp_path):
+    path = tmp_path / "noise.raw"
+    write_raw(path, "Noise Spectral Density Curves", [
+        ("frequency", [100.0, 1000.0]), ("onoise_spectrum", [5.0, 0.5]),
+        ("onoise_m1_flicker", [3.0, 0.3]), ("onoise_m1_flicker", [4.0, 0.4])])
+    frequency, sources = read_noise_sources(path)
+    assert list(frequency) == [100.0, 1000.0]
+    assert np.allclose(sources["onoise_m1_flicker"], [25.0, 0.25], atol=0)
+    assert np.allclose(sources["onoise_spectrum"], [25.0, 0.25], atol=0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data[:-8], "truncated"),
+    (lambda data: data.replace(b"No. Points: 2", b"No. Points: 3"), "truncated"),
+    (lambda data: data.replace(b"\tfrequency\t", b"\ttime\t"), "not frequency"),
+    (lambda data: b"", "empty"),
+])
+def test_noise_sources_of_a_damaged_file(tmp_path, change, message):
+    path = tmp_path / "noise.raw"
+    write_raw(path, "Noise Spectral Density Curves",
+              [("frequency", [100.0, 1000.0]), ("onoise_spectrum", [5.0, 0.5]), ("onoise_rp", [5.0, 0.5])])
+    path.write_bytes(change(path.read_bytes()))
+    with pytest.raises(RawFileError, match=message):
+        read_noise_sources(path)
+
+
+def test_noise_sources_missing_file(tmp_path):
+    with pytest.raises(RawFileError, match="file not found"):
+        read_noise_sources(tmp_path / "absent.raw")
