@@ -187,14 +187,17 @@ cn outn 0 1n
 noise v(outp, outn) vinp dec 10 1k 1meg 1
 setplot noise1
 write noise.raw all
+set filetype=ascii
+write noise_ascii.raw all
 .endc
 .end
 """
 
 
-def test_noise_sources_of_ngspice(tmp_path):
+@pytest.mark.parametrize("name", ["noise.raw", "noise_ascii.raw"])
+def test_noise_sources_of_ngspice(tmp_path, name):
     run_ngspice(tmp_path, NOISE_DECK)
-    frequency, sources = read_noise_sources(tmp_path / "noise.raw")
+    frequency, sources = read_noise_sources(tmp_path / name)
     assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e6)
     kt4 = 4 * 1.380649e-23 * 300.15
     for name, ohms in (("onoise_rp", 1e3), ("onoise_rn", 2e3)):
