@@ -500,14 +500,18 @@ term under the tone.
 The first model counted shot noise only and read 120 to 135 uVrms at every code, where
 ``.noise`` gives 453 to 490 uVrms at code 0 of the low range (``make sweeps``): below about
 1 MHz of cutoff the band from 10 Hz holds mostly flicker noise. The model bench now runs
-``.noise`` on the core at 100 Hz, far below every cutoff, and reads the input-referred flicker
-K (in K / f) as what the output holds beyond the model's shot noise there, referred through H.
-K falls from 2.5e-8 V2 at code 0 to 6e-10 V2 at code 63 of the low range (tt), so it is
-interpolated in log current like the other parameters. The model then reads 442 against 468
-uVrms at code 0 of the low range and 127 against 153 uVrms at code 63 of the high range (tt);
-the rest is the buffers' channel noise, which the model counts as shot noise. The noise row
-holds only code 63 of the high range, so the low codes' noise is no miss, and the datasheet
-gives it for every swept code.
+``.noise`` on the core at 100 Hz with every source written out, and sums ngspice's sources by
+block (core, buffers) and by PSP's label (``idid`` and ``igig`` for channel noise, ``flicker``).
+Each group over its own gain in the half circuit gives four parameters, interpolated in log
+current like the others: the channel noise of M0, M1 and M2 against their shot noise (1.64 to
+1.74), the buffers' channel noise against 2 x 2 q of their current (0.51 to 0.70), and K of the
+flicker noise in M2's drain current and in each buffer's output current. M2 makes nearly all of
+the core's flicker noise (192541 of 193410 uV2 at code 0 of the low range, tt, extracted), so
+the core's flicker is referred through M2's gain, which rises towards the cutoff faster than H.
+The model was then within 0.8 % of ``.noise`` at every swept code and corner
+(``signoff sim signoff/lecbiquad.toml model --corner C`` on commit ea62fb8, the core of release
+3, against the ``doc/sweeps/noise.csv`` of that core). The noise row holds only code 63 of the
+high range, so the low codes' noise is no miss, and the datasheet gives it for every swept code.
 
 Crossings
 ---------
@@ -644,3 +648,14 @@ Design failures
 - The model bench first named the core's raw files by code alone, so the high range's runs
   overwrote the low range's and the parameters were read from the wrong bank. The files now
   carry the range as well (``core_r{range}_c{code}_*.raw``).
+- The model read 15 to 19 % below ``.noise`` at high codes (126.7 against 153.0 uVrms at code 63
+  of the high range, tt). Per-device ``.noise`` of the whole filter showed the channel noise of
+  M0, M1 and M2 at 1.6 to 1.9 times the model's 2 q ID: the kit's lv PMOS card sets the thermal
+  noise coefficient ``fnto`` to 1.85 (1.0 for the NMOS), and the operating point gives
+  ``sid / (2 q ID)`` of 1.70, 1.68 and 1.81 for M1, M2 and M0. PSP carries about 30 % of that
+  noise under the label ``igig``, the part correlated with the induced gate noise. The buffers
+  were counted at 2 x 2 q I of shot noise, while their followers and sinks, away from weak
+  inversion, give 0.5 to 0.7 of that. Flicker referred to the input through H came out 3 to 8 %
+  low at low codes. The model now reads all three from the core run's noise by source (see
+  Model). Replica and DAC (0.02 %), wells, MIM and isolbox (under 0.1 %) and the buffers'
+  flicker (0.1 to 0.6 %) were measured and are too small to matter.
