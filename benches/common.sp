@@ -1,8 +1,8 @@
 * Shared testbench parts: supply, PTAT reference, code pins, source and load.
 
 * SUPPLY
-* The ramp serves decks that start from power-up: they set the DC value to 0 before the
-* transient, since ngspice takes the operating point from the DC value.
+* The ramp serves decks that start from power-up: they set the DC values of vdd and vcm to 0
+* before the transient, since ngspice takes the operating point from the DC value.
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 * REFERENCE
@@ -24,8 +24,11 @@ erange range 0 vdd 0 {range}
 * SOURCE
 * 2 kOhm differential source at 0.25 V common mode; each deck drives inp and inn against cm.
 * ngspice keeps the first definition of a parameter, so a vcm set ahead of this file wins.
+* The common mode ramps with VDD, and decks that start from power-up set its DC value to 0 too.
+* With 0.25 V on the M1 gates at VDD = 0, nodes A and the M2 segment drains are held by leakage
+* alone, and at 0 C ngspice found no operating point there and silently used its transient op.
 .param vcm=0.25
-vcm cm 0 {vcm}
+vcm cm 0 dc {vcm} pwl(0 0 {ramp} {vcm})
 rsp inp gp 1k
 rsn inn gn 1k
 

@@ -30,6 +30,7 @@ set tstep = "$&step"
 set tstop = "$&stop"
 option reltol=1e-5
 alter vdd dc = 0
+alter vcm dc = 0
 * Only the figure nodes are kept, as in tran.sp, where every node of a 45 us run took 1.3 GB.
 save v(outp) v(outn) v(inp) v(inn)
 tran $tstep $tstop 0 $tstep

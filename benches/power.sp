@@ -18,6 +18,7 @@ let step = hold / 2000
 set tstop = "$&hold"
 set tstep = "$&step"
 alter vdd dc = 0
+alter vcm dc = 0
 save v(vdd) vdd#branch
 tran $tstep $tstop 0 $tstep
 meas tran supply avg v(vdd) from=$&from to=$tstop

@@ -23,6 +23,7 @@ set tmax = "$&tmax"
 set tstop = "$&stop"
 set thold = "$&hold"
 alter vdd dc = 0
+alter vcm dc = 0
 save v(outp) v(outn) i(vdd) v(vdd)
 tran $tmax $tstop 0 $tmax
 

@@ -39,6 +39,7 @@ let stop = (settle + 4) / passf
 set tstep = "$&step"
 set tstop = "$&stop"
 alter vdd dc = 0
+alter vcm dc = 0
 * Only the figure nodes are kept: with every node, a 45 us run took 1.3 GB and four times the CPU.
 save v(outp) v(outn) v(inp) v(inn)
 tran $tstep $tstop 0 $tstep
