@@ -659,3 +659,18 @@ Design failures
   low at low codes. The model now reads all three from the core run's noise by source (see
   Model). Replica and DAC (0.02 %), wells, MIM and isolbox (under 0.1 %) and the buffers'
   flicker (0.1 to 0.6 %) were measured and are too small to matter.
+- The decks that start from the supply ramp (``hd3``, ``tran``, ``step``, ``power``) held the
+  input common mode at 0.25 V while VDD was 0 at t = 0. With the M1 gates above an unpowered
+  circuit, nodes A and the M2 segment drains are held by leakage alone, and at 0 C ngspice found
+  no operating point there, at every code and range. In ``hd3``, ``step`` and ``power`` at
+  slow_cold, gmin and source stepping failed, and ngspice silently took the end of a 10 us
+  transient from zero as the operating point (OUT at -23 mV, IOUT at 13.6 mV, 5 nA still drawn
+  from VDD), a state that moved with the length of that transient. ``tran`` converged only by
+  true gmin stepping, and failed too at the reltol of 1e-5 that ``hd3`` sets before its
+  transient, which is the difference from the ``ac`` and ``noise`` benches' full-supply
+  operating points. Adding 1 pS on every node, or a 0 V source in series with each input, also
+  made it converge, so the outcome was luck. The common mode now ramps with VDD in
+  ``benches/common.sp``, and the four decks set its DC value to 0 with that of VDD, so every
+  node starts at 0 V and the operating point converges at every corner. HD3 moved by at most
+  0.063 dB (``signoff sim signoff/lecbiquad.toml hd3 --corner C``, commits fc1e2a6 and 980f9b3,
+  release 3 core), and ``tran``, ``step`` and ``power`` by less than their printed digits.
