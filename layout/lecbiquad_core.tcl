@@ -119,16 +119,17 @@ proc geometry {cell fingers} {
 set bands [dict create]
 set stubs {}
 set pitch_bus 0.6
-# The filter's nodes keep 0.9 um from their neighbours, the rest 0.3 um
+# The filter's nodes keep 0.9 um from their neighbours, the rest 0.3 um. An entry of
+# several nets puts them on one track, for buses that lie apart along it.
 proc band {name bottom nets} {
     global bands pitch_bus
     set y [expr {$bottom + 0.4}]
     set rows [dict create]
     set wide 0
-    foreach net $nets {
-        set node [regexp {^([AB][HL]|IN)[PN]$} $net]
+    foreach entry $nets {
+        set node [regexp {^([AB][HL]|IN)[PN]$} [lindex $entry 0]]
         if {$node || $wide} {set y [expr {$y + 0.6}]}
-        dict set rows $net $y
+        foreach net $entry {dict set rows $net $y}
         set y [expr {$y + $pitch_bus}]
         set wide $node
     }
@@ -194,9 +195,11 @@ proc draw_buses {} {
 # columns i and i + 1 with gate gates(i). A finger at either end whose gate and columns are
 # all one net is a dummy. Drains go up on Metal2, the source net (also the well's or the
 # substrate's) runs in a Metal1 band under the strip with its tie, and the gate strap on
-# top goes up at a source column.
+# top goes up at a source column. With no drain band the drains are left for the caller
+# (info drains), with gate band "-" the gate stays on Metal1, and with no tie the band
+# carries the source alone and the caller draws the well.
 set strip_count 0
-proc strip {model w l columns gates left y source gate_band drain_band {cover 1.0}} {
+proc strip {model w l columns gates left y source gate_band drain_band {cover 1.0} {tie 1}} {
     global strip_count stubs
     incr strip_count
     set count [llength $gates]
@@ -240,14 +243,19 @@ proc strip {model w l columns gates left y source gate_band drain_band {cover 1.
     set x_low [expr {[lindex $xs 0] - 0.15}]
     set x_high [expr {[lindex $xs end] + 0.15}]
     set thick [string match *hv_* $model]
-    rect [expr {$is_p ? "nsd" : ($thick ? "hvpsd" : "psd")}] $x_low $tie_top $x_high $tie_bottom
-    rect [expr {$is_p ? "nsc" : ($thick ? "hvpsc" : "psc")}] [expr {$x_low + 0.07}] [expr {$tie_top - 0.07}] [expr {$x_high - 0.07}] [expr {$tie_bottom + 0.07}]
+    if {$tie} {
+        rect [expr {$is_p ? "nsd" : ($thick ? "hvpsd" : "psd")}] $x_low $tie_top $x_high $tie_bottom
+        rect [expr {$is_p ? "nsc" : ($thick ? "hvpsc" : "psc")}] [expr {$x_low + 0.07}] [expr {$tie_top - 0.07}] [expr {$x_high - 0.07}] [expr {$tie_bottom + 0.07}]
+    } else {
+        set tie_bottom [expr {$band_top - 0.36}]
+    }
     rect m1 [expr {[lindex $xs 0] - 0.13}] $band_top [expr {[lindex $xs end] + 0.13}] [expr {$tie_bottom + 0.02}]
-    if {$is_p} {
+    if {$is_p && $tie} {
         rect nwell [expr {$x_low - 0.31}] [expr {$tie_bottom - 0.24}] [expr {$x_high + 0.31}] [expr {$y + max($w / 2.0, 0.15) + 0.31}]
     }
 
     # COLUMNS
+    set drains {}
     for {set column 0} {$column <= $count} {incr column} {
         set net [lindex $columns $column]
         set x [lindex $xs $column]
@@ -277,7 +285,11 @@ proc strip {model w l columns gates left y source gate_band drain_band {cover 1.
             vwire m1 $x [expr {$v1 - 0.08}] [expr {$v2 + 0.08}] 0.26
         }
         rect via1 [expr {$x - 0.1}] $v1 [expr {$x + 0.1}] $v2
-        tap $drain_band $net $x [expr {$v1 + 0.1}]
+        if {$drain_band eq ""} {
+            lappend drains [list $net $x [expr {$v1 + 0.1}]]
+        } else {
+            tap $drain_band $net $x [expr {$v1 + 0.1}]
+        }
     }
 
     # GATE
@@ -296,12 +308,21 @@ proc strip {model w l columns gates left y source gate_band drain_band {cover 1.
     }
     set pick [lindex $candidates [expr {[llength $candidates] / 2}]]
     set gx [lindex $xs $pick]
-    if {$pick == $first} {set g1 [expr {$gx - 0.15}]}
-    if {$pick == $last + 1} {set g2 [expr {$gx + 0.15}]}
-    rect m1 $g1 [expr {$y + $pad - 0.085}] $g2 [expr {$y + $pad + 0.085}]
-    rect m1 [expr {$gx - 0.15}] [expr {$y + $pad - 0.085}] [expr {$gx + 0.15}] [expr {$y + $pad + 0.45}]
-    via via1 m1 m2 $gx [expr {$y + $pad + 0.3}] 0.2 0.05
-    if {$gate_band ne ""} {tap $gate_band $gate $gx [expr {$y + $pad + 0.15}]}
+    set gate_y [expr {$y + $pad + 0.3}]
+    set toward [expr {$pick == $first ? 1 : -1}]
+    if {($pick == $first && 0 in $dummies) || ($pick == $last + 1 && $count - 1 in $dummies)} {
+        # The column next to a dummy: the strap would touch the dummy's tie, so the gate is
+        # taken up beside the column, and its via sits clear above the tie
+        set gate_y [expr {$y + $pad + 0.45}]
+        rect m1 [expr {$gx + 0.04 * $toward}] [expr {$y + $pad - 0.085}] [expr {$gx + 0.3 * $toward}] [expr {$gate_y + 0.15}]
+    } else {
+        if {$pick == $first} {set g1 [expr {$gx - 0.15}]}
+        if {$pick == $last + 1} {set g2 [expr {$gx + 0.15}]}
+        rect m1 $g1 [expr {$y + $pad - 0.085}] $g2 [expr {$y + $pad + 0.085}]
+        rect m1 [expr {$gx - 0.15}] [expr {$y + $pad - 0.085}] [expr {$gx + 0.15}] [expr {$y + $pad + 0.45}]
+    }
+    if {$gate_band ne "-"} {via via1 m1 m2 $gx $gate_y 0.2 0.05}
+    if {$gate_band ni {"" -}} {tap $gate_band $gate $gx [expr {$gate_y - 0.15}]}
 
     set sources {}
     for {set column 0} {$column <= $count} {incr column} {
@@ -309,7 +330,7 @@ proc strip {model w l columns gates left y source gate_band drain_band {cover 1.
     }
     return [dict create xs $xs sources $sources y $y pad $pad left [expr {$x_low - 0.31}] right [expr {$x_high + 0.31}] \
         bottom [expr {$tie_bottom - 0.24}] top [expr {$y + $pad + 0.6}] band_y [expr {($band_top + $tie_bottom) / 2.0}] \
-        gate_x $gx gate_y [expr {$y + $pad + 0.3}]]
+        gate_x $gx gate_y $gate_y drains $drains]
 }
 
 # A strip's source band goes down to its bus where no stub from below is in the way, at
@@ -394,21 +415,41 @@ set well_space 1.8
 proc row {y specs} {
     global well_space
     set widths {}
-    foreach spec $specs {
-        lassign $spec model w l columns
-        lassign [strip_pitch $model $w $l] pitch
-        lappend widths [expr {([llength $columns] - 1) * $pitch + 0.92}]
-    }
+    foreach spec $specs {lappend widths [strip_width $spec]}
     set total [expr {[tcl::mathop::+ {*}$widths] + $well_space * ([llength $specs] - 1)}]
     set x [expr {-$total / 2.0}]
     set infos {}
     foreach spec $specs width $widths {
-        lassign $spec model w l columns gates source gate_band drain_band cover
-        if {$cover eq ""} {set cover 1.0}
-        lappend infos [strip $model $w $l $columns $gates [expr {$x + 0.46}] $y $source $gate_band $drain_band $cover]
+        lappend infos [draw_spec $spec $x $y]
         set x [expr {$x + $width + $well_space}]
     }
     return $infos
+}
+
+# Width of a strip with its well margins, and the strip drawn from its left margin at x
+proc strip_width {spec} {
+    lassign $spec model w l columns
+    lassign [strip_pitch $model $w $l] pitch
+    return [expr {([llength $columns] - 1) * $pitch + 0.92}]
+}
+proc draw_spec {spec x y} {
+    lassign $spec model w l columns gates source gate_band drain_band cover tie
+    if {$cover eq ""} {set cover 1.0}
+    if {$tie eq ""} {set tie 1}
+    return [strip $model $w $l $columns $gates [expr {$x + 0.46}] $y $source $gate_band $drain_band $cover $tie]
+}
+
+# Columns of a switch: source, drain, source ... over its fingers
+proc alternate {source drain fingers} {
+    set columns [list $source]
+    for {set i 1} {$i <= $fingers} {incr i} {lappend columns [expr {$i % 2 ? $drain : $source}]}
+    return $columns
+}
+
+proc mirror {spec} {
+    lset spec 3 [lreverse [lindex $spec 3]]
+    lset spec 4 [lreverse [lindex $spec 4]]
+    return $spec
 }
 
 # Height of a row of strips below and above its diffusion centre
@@ -428,6 +469,101 @@ proc with_clamps {specs prefix bank node select band} {
     return $specs
 }
 
+# M2 ROW SPECS
+# Side P from its outer end: the segments in one strip, then each segment's SWB with the
+# segment's dummy over it (one well on B). Over the strip stand the A clamp and SW, over SWB
+# SWA, each in a well of its own. Side N is side P mirrored.
+proc side_specs {bank side select} {
+    global cover_m2
+    set gate A$bank[expr {$side eq "P" ? "N" : "P"}]
+    set well B$bank$side
+    set node A$bank$side
+    set items {}
+    foreach k {6 5 4 3 2} {lappend items {*}[lrepeat [expr {[device M2$bank$side$k ng] / 2}] D$bank$side$k]}
+    lassign [paired $well $gate $items $node D$bank${side}1] columns gates
+    set unit M2$bank${side}0
+    set specs [dict create segments [list sg13_lv_pmos [device $unit finger] [device $unit l] $columns $gates $well "" "" $cover_m2]]
+    set clamp MCLAMPA$bank$side
+    dict set specs clamp [list sg13_hv_nmos [device $clamp finger] [device $clamp l] [list VSS $node] [list $select] VSS ${bank}A ${bank}A]
+    foreach k {6 5 4 3 2 1} {
+        set bit [expr {$k - 1}]
+        set island X$bank$side$k
+        foreach {role name source drain line gate_band drain_band} [list \
+                sw SW$bank$side$k D$bank$side$k $node DB$bit ${bank}A ${bank}A \
+                swa SWA$bank$side$k $island $node D$bit ${bank}A ${bank}A \
+                swb SWB$bank$side$k $well $island DB$bit ${bank}D ""] {
+            set fingers [device $name ng]
+            dict set specs $role$k [list sg13_lv_pmos [device $name finger] [device $name l] [alternate $source $drain $fingers] \
+                [lrepeat $fingers $line] $source $gate_band $drain_band]
+        }
+        set name M2D$bank$side$k
+        set fingers [device $name ng]
+        dict set specs dummy$k [list sg13_lv_pmos [device $name finger] [device $name l] [lrepeat [expr {$fingers + 3}] $island] \
+            [list $island {*}[lrepeat $fingers $gate] $island] $island - "" $cover_m2 0]
+    }
+    if {$side eq "N"} {
+        dict for {role spec} $specs {dict set specs $role [mirror $spec]}
+    }
+    return $specs
+}
+
+# Places of side P's strips from its outer end (r), as role, distance and row. The clamp and
+# SW stand packed from the outer end, and the segments under them as far in as they go, so
+# that each SW stands near its segment. The unit's drain goes up into a drain column of SW6,
+# which is on A as well.
+proc side_places {specs pitch} {
+    global well_space
+    set places [list clamp 0 switch]
+    set right [strip_width [dict get $specs clamp]]
+    foreach k {6 5 4 3 2 1} {
+        set spec [dict get $specs sw$k]
+        set r [expr {$right + $well_space}]
+        lappend places sw$k $r switch
+        set right [expr {$r + [strip_width $spec]}]
+        if {$k == 6} {
+            set first $r
+            set fingers [llength [lindex $spec 4]]
+            lassign [strip_pitch {*}[lrange $spec 0 2]] pitch_switch
+        }
+    }
+    set segments [strip_width [dict get $specs segments]]
+    set best ""
+    for {set j 0} {2 * $j + 1 <= $fingers} {incr j} {
+        set s [expr {$first + (2 * $j + 1) * $pitch_switch - $pitch}]
+        if {$s >= 0 && $s <= $right - $segments} {set best $s}
+    }
+    if {$best eq ""} {error "no drain column of SW6 over the unit"}
+    lappend places segments $best m2
+
+    # SWA stands centred over its SWB and dummy. Neighbours abut in the M2 well and keep the
+    # well spacing in the switch row.
+    set r [expr {max($right, $best + $segments) + $well_space}]
+    set slack 0
+    foreach k {6 5 4 3 2 1} {
+        set widths {}
+        foreach role {swb dummy swa} {lappend widths [strip_width [dict get $specs $role$k]]}
+        lassign $widths swb dummy swa
+        set room [expr {max($swb, $dummy, $swa)}]
+        if {$k < 6} {set r [expr {$r + max(0, $well_space - $slack - ($room - $swa) / 2.0)}]}
+        lappend places swb$k [expr {$r + ($room - $swb) / 2.0}] swb dummy$k [expr {$r + ($room - $dummy) / 2.0}] dummy \
+            swa$k [expr {$r + ($room - $swa) / 2.0}] switch
+        set r [expr {$r + $room}]
+        set slack [expr {($room - $swa) / 2.0}]
+    }
+    return [list $places $r]
+}
+
+# A Metal2 stub of net at x from y1 to y2 that lands on Metal1 at y2 through a Via1
+proc drop {net x y1 y2} {
+    global stubs
+    set low [expr {min($y1, $y2) - 0.15}]
+    set high [expr {max($y1, $y2) + 0.15}]
+    if {![stub_free $net $x $low $high [list $y1 $y2]]} {error "stub of $net at $x crosses another stub"}
+    lappend stubs [list $x $low $high $net [list $y1 $y2]]
+    vwire m2 $x $low $high 0.2
+    via via1 m1 m2 $x $y2 0.2 0.05
+}
+
 # BANK
 # Contacts cover part of each wide finger only: the devices carry microamps, and shorter
 # source and drain metal couples less to its neighbours and the gates.
@@ -436,7 +572,7 @@ set cover_m2 0.35
 # From the bottom: VDD band, M0 pair, B band, M2 segments, D band, switches, A band, M1 pair,
 # and the band of VSS and the inputs.
 proc bank {bank bottom} {
-    global cover_wide cover_m2
+    global cover_wide cover_m2 well_space bands stubs
     set select [expr {$bank eq "H" ? "RANGEB" : "RANGE"}]
     set b [band ${bank}V $bottom {VDD VSS}]
 
@@ -457,32 +593,128 @@ proc bank {bank bottom} {
     band_taps [lindex $m0 2] ${bank}V VSS 1
     set b $top
 
-    # M2 SEGMENTS
-    set w [device M2${bank}P0 finger]
-    set l [device M2${bank}P0 l]
-    lassign [row_extent sg13_lv_pmos $w $l] below above
-    set y [expr {$b + 0.3 + $below}]
-    set nets [list A${bank}P]
-    foreach k {1 2 3 4 5 6} {lappend nets D${bank}P$k}
-    lappend nets VSS
-    foreach k {6 5 4 3 2 1} {lappend nets D${bank}N$k}
-    lappend nets A${bank}N
-    set top [band ${bank}D [expr {$y + $above + 0.3}] $nets]
+    # M2 ROW
     # Each side's segments are contiguous and ordered by size towards the middle of the row,
     # under their own switches. Spread over the row, every segment's drain wire had the
     # row's length, and the capacitance it moves between A and B with the code broke the
     # cutoff's monotonicity. Segment matching does not matter: gm is ID / (n UT) however
-    # the current divides.
-    set specs {}
-    foreach {side order start end} [list P {6 5 4 3 2} A${bank}P D${bank}P1 N {2 3 4 5 6} D${bank}N1 A${bank}N] {
-        set gate A$bank[expr {$side eq "P" ? "N" : "P"}]
-        set items {}
-        foreach k $order {lappend items {*}[lrepeat [expr {1 << ($k - 2)}] D$bank$side$k]}
-        lassign [paired B$bank$side $gate $items $start $end] columns gates
-        lappend specs [list sg13_lv_pmos $w $l $columns $gates B$bank$side ${bank}D ${bank}D $cover_m2]
+    # the current divides. SWB sits lower, its tie in line with the segments', and the dummy
+    # over it is wired on Metal1 alone: its source band (X) meets SWB's drains as they go up,
+    # so that X reaches its bus from the same row as D, on a like number of stubs.
+    set w [device M2${bank}P0 finger]
+    set l [device M2${bank}P0 l]
+    lassign [row_extent sg13_lv_pmos $w $l] below
+    lassign [strip_pitch sg13_lv_pmos $w $l] pitch pad
+    lassign [strip_pitch sg13_lv_pmos [device SWB${bank}P1 finger] [device SWB${bank}P1 l]] pitch_swb pad_swb
+    lassign [strip_pitch sg13_lv_pmos [device M2D${bank}P1 finger] [device M2D${bank}P1 l]] pitch_dummy pad_dummy
+    set y [expr {$b + 0.3 + $below}]
+    set rows [dict create m2 $y]
+    dict set rows swb [expr {$y - $pad + $pad_swb}]
+    dict set rows dummy [expr {[dict get $rows swb] + $pad_swb + $pad_dummy + 1.05}]
+    set y_line [expr {max([dict get $rows dummy] + $pad_dummy + 0.45, $y + $pad + 0.93)}]
+    set specs [dict create P [side_specs $bank P $select] N [side_specs $bank N $select]]
+    lassign [side_places [dict get $specs P] $pitch] places width
+
+    # D BAND
+    # A bus of side P and the same one of side N share a track. Each X bus lies next to its D
+    # bus, the pairs turned alternately, the largest segments lowest.
+    set pairs {}
+    foreach k {6 5 4 3 2 1} {
+        set pair [list [list D${bank}P$k D${bank}N$k] [list X${bank}P$k X${bank}N$k]]
+        lappend pairs {*}[expr {$k % 2 ? [lreverse $pair] : $pair}]
     }
-    set m2 [row $y $specs]
-    foreach info $m2 spec $specs {band_taps $info ${bank}B [lindex $spec 5]}
+    set top [band ${bank}D [expr {$y_line + 0.45}] [list {*}$pairs DB0 DB1 DB2 DB3 DB4 DB5 VSS]]
+
+    # STRIPS
+    # Side N is placed as the mirror image of side P about x = 0. The gates of a side's
+    # segments and dummies meet on a Metal1 line over the row, which goes up near the middle.
+    set switches {}
+    set inner {}
+    set ups {}
+    set lines {}
+    foreach side {P N} {
+        set gate A$bank[expr {$side eq "P" ? "N" : "P"}]
+        set infos [dict create]
+        foreach {role r row} $places {
+            set spec [dict get $specs $side $role]
+            set x [expr {$side eq "P" ? $r - $width - 0.9 : 0.9 + $width - $r - [strip_width $spec]}]
+            if {$row eq "switch"} {
+                lappend switches [list $spec $x]
+                continue
+            }
+            dict set infos $role [draw_spec $spec $x [dict get $rows $row]]
+        }
+
+        # Segments: D up to its bus, the unit's A left for later, the gate to the line
+        set segments [dict get $infos segments]
+        set unit {}
+        foreach drain [dict get $segments drains] {
+            lassign $drain net dx from
+            if {$net eq "A$bank$side"} {
+                lappend unit [list [expr {abs($dx)}] $dx $from]
+            } else {
+                tap ${bank}D $net $dx $from
+            }
+        }
+
+        # The unit's two columns of A meet on Metal2, and the inner one goes up later
+        lassign [lsort -real -index 0 $unit] near far
+        lassign $near - column from
+        set outer [lindex $far 1]
+        vwire m2 $outer [expr {$from - 0.15}] [expr {$from + 0.35}] 0.2
+        rect m2 $outer [expr {$from - 0.15}] $column [expr {$from + 0.05}]
+        lappend ups [list A$bank$side $column $from]
+        set line_xs [dict get $segments gate_x]
+        drop $gate [dict get $segments gate_x] [dict get $segments gate_y] $y_line
+        set well_left {}
+        set well_right {}
+
+        # Dummies, their source band run on over SWB and joined to its drains. X goes on up from
+        # the band on one of every four drains, evenly spread.
+        foreach k {6 5 4 3 2 1} {
+            set dummy [dict get $infos dummy$k]
+            set swb [dict get $infos swb$k]
+            lappend line_xs [dict get $dummy gate_x]
+            lappend well_left [dict get $dummy left] [dict get $swb left]
+            lappend well_right [dict get $dummy right] [dict get $swb right]
+            set band_y [dict get $dummy band_y]
+            set band_top [expr {[dict get $rows dummy] - $pad_dummy - 0.08}]
+            set x1 [expr {min([lindex [dict get $dummy xs] 0] - 0.13, [lindex [dict get $swb xs] 0] - 0.15)}]
+            set x2 [expr {max([lindex [dict get $dummy xs] end] + 0.13, [lindex [dict get $swb xs] end] + 0.15)}]
+            rect m1 $x1 [expr {$band_top - 0.34}] $x2 $band_top
+            set drains [dict get $swb drains]
+            set count [expr {max(1, round([llength $drains] / 4.0))}]
+            set picks {}
+            for {set i 0} {$i < $count} {incr i} {lappend picks [expr {int(($i + 0.5) * [llength $drains] / $count)}]}
+            set index 0
+            foreach drain $drains {
+                lassign $drain net dx from
+                if {$index in $picks} {
+                    via via1 m1 m2 $dx $band_y 0.2 0.05
+                    lappend stubs [list $dx [expr {$band_y - 0.15}] [expr {$band_y + 0.15}] $net [list $band_y]]
+                    tap ${bank}D $net $dx $from
+                } else {
+                    drop $net $dx $from $band_y
+                }
+                incr index
+            }
+        }
+        lappend inner [dict get $infos swb1] B$bank$side
+        set well_top [expr {[dict get $rows dummy] + max([device M2D${bank}P1 finger] / 2.0, 0.15) + 0.31}]
+        # SWB and the dummies share a well, apart from the segments' own: one well over the gap
+        # between them would only add edge, and the edge's junction to the substrate is on B
+        rect nwell [tcl::mathfunc::min {*}$well_left] [expr {$y - $pad - 0.84}] [tcl::mathfunc::max {*}$well_right] $well_top
+
+        # The gate line, and the source bands joined into one Metal1 rail
+        hwire m1 [expr {[tcl::mathfunc::min {*}$line_xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$line_xs] + 0.15}] $y_line 0.3
+        lappend lines $gate [expr {$side eq "P" ? [tcl::mathfunc::max {*}$line_xs] : [tcl::mathfunc::min {*}$line_xs]}]
+        set low [expr {min([dict get $segments left], [tcl::mathfunc::min {*}$well_left])}]
+        set high [expr {max([dict get $segments right], [tcl::mathfunc::max {*}$well_right])}]
+        rect m1 [expr {$low + 0.33}] [expr {$y - $pad - 0.08}] [expr {$high - 0.33}] [expr {$y - $pad - 0.58}]
+    }
+
+    # The rail of each side goes down to B near the middle only, where the bus of B is anyway
+    foreach {info net} $inner {band_taps $info ${bank}B $net 1}
     set b $top
 
     # SWITCHES AND A CLAMPS
@@ -490,19 +722,49 @@ proc bank {bank bottom} {
     set l [device SW${bank}P1 l]
     lassign [row_extent sg13_lv_pmos $w $l] below above
     set y [expr {$b + 0.3 + $below}]
-    set top [band ${bank}A [expr {$y + $above + 0.3}] [list A${bank}P DB0 DB1 DB2 DB3 DB4 DB5 A${bank}N $select]]
-    set specs {}
-    foreach {side k} {P 6 P 5 P 4 P 3 P 2 P 1 N 1 N 2 N 3 N 4 N 5 N 6} {
-        set source D$bank$side$k
-        set drain A$bank$side
-        set fingers [device SW$bank$side$k ng]
-        set columns [list $source]
-        for {set i 1} {$i <= $fingers} {incr i} {lappend columns [expr {$i % 2 ? $drain : $source}]}
-        lappend specs [list sg13_lv_pmos $w $l $columns [lrepeat $fingers DB[expr {$k - 1}]] $source ${bank}A ${bank}A]
+    # Both A buses lie lowest, since every switch's drains go up to one of them
+    set top [band ${bank}A [expr {$y + $above + 0.3}] [list A${bank}P A${bank}N DB0 DB1 DB2 DB3 DB4 DB5 D0 D1 D2 D3 D4 D5 $select]]
+    foreach drain $ups {
+        lassign $drain net dx from
+        tap ${bank}A $net $dx $from
     }
-    set specs [with_clamps $specs MCLAMPA $bank A $select ${bank}A]
-    set switches [row $y $specs]
-    foreach info $switches spec $specs {band_taps $info ${bank}D [lindex $spec 5] 1}
+    foreach entry $switches {
+        lassign $entry spec x
+        band_taps [draw_spec $spec $x $y] ${bank}D [lindex $spec 5] 1
+    }
+
+    # Each gate line goes up near the middle, where the other side's A bus is
+    foreach {net inner_x} $lines {
+        set bus [bus_y ${bank}A $net]
+        set found ""
+        for {set step 0} {$step < 120} {incr step} {
+            set cx [snap [expr {$inner_x + ($net eq "A${bank}N" ? -0.05 : 0.05) * $step}]]
+            if {[stub_free $net $cx [expr {$y_line - 0.15}] [expr {$bus + 0.15}] [list $y_line $bus]]} {
+                set found $cx
+                break
+            }
+        }
+        if {$found eq ""} {error "no way up for the gate line of $net"}
+        via via1 m1 m2 $found $y_line 0.2 0.05
+        tap ${bank}A $net $found $y_line
+    }
+
+    # The shorter of a D bus and its X bus is drawn on to the other's length, outwards
+    foreach side {P N} {
+        foreach k {1 2 3 4 5 6} {
+            set ends {}
+            foreach net [list D$bank$side$k X$bank$side$k] {
+                set xs [dict get $bands ${bank}D taps $net]
+                lappend ends $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+            }
+            lassign $ends d d1 d2 x x1 x2
+            set extra [expr {($d2 - $d1) - ($x2 - $x1)}]
+            set net [expr {$extra > 0 ? $x : $d}]
+            set low [expr {$extra > 0 ? $x1 : $d1}]
+            set high [expr {$extra > 0 ? $x2 : $d2}]
+            add_tap ${bank}D $net [expr {$side eq "P" ? $low - abs($extra) : $high + abs($extra)}]
+        }
+    }
     set b $top
 
     # M1 PAIR
@@ -853,31 +1115,16 @@ foreach direction {-1 1} {
     }
     lappend places {*}$found
 }
-foreach net {ALP BLP ALN BLN} x $places bands_of {{C LA LD} {C LB} {C LA LD} {C LB}} {
+foreach net {ALP BLP ALN BLN} x $places bands_of {{C LA} {C LB} {C LA} {C LB}} {
     riser $net $x $bands_of
 }
-
-# Bank H's A buses meet on one riser each, beside the block's lines
-set places {}
-foreach direction {-1 1} {
-    set x [expr {$direction > 0 ? $h_right - 3.0 : $h_left + 3.0}]
-    while 1 {
-        set clear 1
-        foreach t $taken {if {abs($t - $x) < 1.0} {set clear 0}}
-        if {$clear} break
-        set x [expr {$x - 0.25 * $direction}]
-    }
-    lappend taken $x
-    lappend places $x
-}
-riser AHP [lindex $places 0] {HA HD}
-riser AHN [lindex $places 1] {HA HD}
 
 set edge [expr {$mim_left - 1.0}]
 set index 0
 foreach {net names} {
     VSS {I HV HD HT LV LD LT C} VDD {I HV LV} INP {HT LT} RANGE {I LB LA} RANGEB {I HB HA}
-    DB0 {I HA LA} DB1 {I HA LA} DB2 {I HA LA} DB3 {I HA LA} DB4 {I HA LA} DB5 {I HA LA}
+    DB0 {I HA HD LA LD} DB1 {I HA HD LA LD} DB2 {I HA HD LA LD} DB3 {I HA HD LA LD} DB4 {I HA HD LA LD}
+    DB5 {I HA HD LA LD} D0 {I HA LA} D1 {I HA LA} D2 {I HA LA} D3 {I HA LA} D4 {I HA LA} D5 {I HA LA}
 } {
     riser $net [expr {$edge - 0.7 * $index}] $names
     incr index
@@ -899,10 +1146,11 @@ foreach {band net} {I VDD HT VSS LB VBL HB VBH I RANGE I D5 I D4 I D3 I D2 I D1 
 foreach bank {H L} {
     foreach side {P N} {
         foreach k {1 2 3 4 5 6} {
-            set net D$bank$side$k
-            set x [lindex [dict get $bands ${bank}D taps $net] 0]
-            box values [um $x] [um [bus_y ${bank}D $net]] [um $x] [um [bus_y ${bank}D $net]]
-            label $net c m3
+            foreach net [list D$bank$side$k X$bank$side$k] {
+                set x [lindex [dict get $bands ${bank}D taps $net] 0]
+                box values [um $x] [um [bus_y ${bank}D $net]] [um $x] [um [bus_y ${bank}D $net]]
+                label $net c m3
+            }
         }
     }
 }
