@@ -27,14 +27,15 @@ cwire_outn OUTN VSS 5f
 * Each follower well sits on its own source. Neither the MOS model nor Magic gives the
 * well-to-substrate junction, so it is hung here from the kit's ddnwpsub junction at 0.6 V
 * (0.043 fF/um2 and 0.51 fF/um of edge) over the wells drawn in layout/lecbiquad_core.tcl.
-* Side P of M1 is split in two wells and side N in one, hence the P/N difference.
+* Side P of M1 is split in two wells and side N in one, hence the P/N difference. Each B has
+* two wells, one under the M2 segments and one under SWB and the complementary dummies.
 .subckt lecbiquad_wells VSS ALP ALN AHP AHN BLP BLN BHP BHN
 cwell_ahp AHP VSS 62f
 cwell_ahn AHN VSS 47f
-cwell_bhp BHP VSS 60f
-cwell_bhn BHN VSS 54f
+cwell_bhp BHP VSS 112f
+cwell_bhn BHN VSS 112f
 cwell_alp ALP VSS 34f
 cwell_aln ALN VSS 20f
-cwell_blp BLP VSS 51f
-cwell_bln BLN VSS 47f
+cwell_blp BLP VSS 109f
+cwell_bln BLN VSS 109f
 .ends lecbiquad_wells
