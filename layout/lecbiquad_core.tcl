@@ -669,9 +669,9 @@ proc bank {bank bottom} {
         set well_left {}
         set well_right {}
 
-        # Dummies, their source band run on over SWB and joined to its drains. X goes on up from
-        # the band on one of every four drains, evenly spread.
+        # Dummies, their source band run on over SWB and joined to its drains
         foreach k {6 5 4 3 2 1} {
+            set island X$bank$side$k
             set dummy [dict get $infos dummy$k]
             set swb [dict get $infos swb$k]
             lappend line_xs [dict get $dummy gate_x]
@@ -682,21 +682,30 @@ proc bank {bank bottom} {
             set x1 [expr {min([lindex [dict get $dummy xs] 0] - 0.13, [lindex [dict get $swb xs] 0] - 0.15)}]
             set x2 [expr {max([lindex [dict get $dummy xs] end] + 0.13, [lindex [dict get $swb xs] end] + 0.15)}]
             rect m1 $x1 [expr {$band_top - 0.34}] $x2 $band_top
-            set drains [dict get $swb drains]
-            set count [expr {max(1, round([llength $drains] / 4.0))}]
-            set picks {}
-            for {set i 0} {$i < $count} {incr i} {lappend picks [expr {int(($i + 0.5) * [llength $drains] / $count)}]}
-            set index 0
-            foreach drain $drains {
+            foreach drain [dict get $swb drains] {
                 lassign $drain net dx from
-                if {$index in $picks} {
-                    via via1 m1 m2 $dx $band_y 0.2 0.05
-                    lappend stubs [list $dx [expr {$band_y - 0.15}] [expr {$band_y + 0.15}] $net [list $band_y]]
-                    tap ${bank}D $net $dx $from
-                } else {
-                    drop $net $dx $from $band_y
+                drop $net $dx $from $band_y
+            }
+
+            # X goes on up from the band at evenly spread places, one for every four drains of
+            # SWB, a micron from SWB's gate line where the band is long enough
+            set count [expr {max(1, round([llength [dict get $swb drains]] / 4.0))}]
+            set bus [bus_y ${bank}D $island]
+            for {set i 0} {$i < $count} {incr i} {
+                set target [expr {$x1 + ($x2 - $x1) * ($i + 0.5) / $count}]
+                set found ""
+                foreach apart {1.0 0} {
+                    for {set step 0} {$step < 400 && $found eq ""} {incr step} {
+                        set cx [snap [expr {$target + 0.05 * ($step % 2 ? -($step + 1) / 2 : $step / 2)}]]
+                        if {$cx < $x1 + 0.2 || $cx > $x2 - 0.2 || abs($cx - [dict get $swb gate_x]) < $apart} continue
+                        if {[stub_free $island $cx [expr {$band_y - 0.15}] [expr {$bus + 0.15}] [list $band_y $bus]]} {
+                            set found $cx
+                        }
+                    }
                 }
-                incr index
+                if {$found eq ""} {error "no way up for $island"}
+                via via1 m1 m2 $found $band_y 0.2 0.05
+                tap ${bank}D $island $found $band_y
             }
         }
         lappend inner [dict get $infos swb1] B$bank$side
