@@ -7,6 +7,16 @@ import sys
 KEPT = {"w", "l", "ad", "as", "pd", "ps", "pre_layout"}
 
 
+def lumped(values):
+    """A finger whose source and drain are one net has Magic's lump of that diffusion's whole
+    area on its source, although every finger on the net, this one too, already carries its
+    own share as its drain: the source takes the drain's share instead.
+
+    The M1 strips show it: one end dummy on VSS carried 36.6 um2 and 296 um of source, which is
+    the strip's whole VSS diffusion, while its 19 fingers carried 1.9 um2 each of it as well."""
+    values["as"], values["ps"] = values["ad"], values["pd"]
+
+
 def folded(lines):
     """Fingers with the same model, sizes, diffusion areas and nets become one device with
     m = their count. The kit's model multiplies such a device exactly, and its mismatch sigma
@@ -24,6 +34,8 @@ def folded(lines):
         values = dict(word.split("=", 1) for word in words[6:])
         if set(values) - KEPT:
             raise ValueError(f"unexpected parameters in: {line}")
+        if drain == source:
+            lumped(values)
         first, second = sorted((drain, source))
         if (drain, source) != (first, second):
             values["ad"], values["as"] = values["as"], values["ad"]

@@ -32,10 +32,10 @@ cwire_outn OUTN VSS 5f
 .subckt lecbiquad_wells VSS ALP ALN AHP AHN BLP BLN BHP BHN
 cwell_ahp AHP VSS 62f
 cwell_ahn AHN VSS 47f
-cwell_bhp BHP VSS 112f
-cwell_bhn BHN VSS 112f
+cwell_bhp BHP VSS 118f
+cwell_bhn BHN VSS 118f
 cwell_alp ALP VSS 34f
 cwell_aln ALN VSS 20f
-cwell_blp BLP VSS 109f
-cwell_bln BLN VSS 109f
+cwell_blp BLP VSS 120f
+cwell_bln BLN VSS 120f
 .ends lecbiquad_wells

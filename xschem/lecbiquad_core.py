@@ -12,11 +12,12 @@ BANKS = {
         "m1": (380, 0.18, 38, "width goes to M1: VSG1 + VSG2 hangs on W1 W2, Cgs1 is neutralised"),
         "m2": (2.2, 0.18, 1, "64 units of 2.2 um: VSG2 near 6 UT at fast_hot, every code"),
         "switch": (0.5, 0.13, 1, "a few mV at 64 nA per unit, fast_hot"),
-        "dummy": (0.9, 0.18, 1, "half a unit: its two overlaps make up the Cgd2 that an open segment moves"),
-        "c1": (0, "devices alone fill A"),
-        "c2": (2, "B total near 0.55 pF with wires and wells, Q near 0.71 at code 63"),
+        "dummy": (0.54, 0.18, 1, "a quarter unit: with the wire of X, it returns the Cgd2 that an open segment moves"),
+        "dummy_fingers": ([1, 2, 4, 8, 16, 43], "the MSB's dummy a third larger: the X wires of bits 0 to 4 do not scale with their weight"),
+        "c1": (1, "devices fill A, and one unit takes Q to 0.71"),
+        "c2": (0, "B carries its devices, the dummies at B and its well: Q near 0.71 with no MIM"),
         "cn1": (4, "cancels Cgs1, bottom plate on the opposite input"),
-        "cn2": (3, "cancels Cgs2 of M2"),
+        "cn2": (0, "none: the stopband at 10 fc holds 37 dB without it, and it cost Q"),
     },
     "L": {
         "range": "RANGE = 0",
@@ -26,8 +27,9 @@ BANKS = {
         "m2": (0.3, 0.18, 1, "64 units of 0.3 um, near the least width"),
         "switch": (0.15, 0.13, 1, "least size, 6 nA per unit"),
         "dummy": (0.15, 0.18, 1, "half a unit, the least width"),
+        "dummy_fingers": ([1, 2, 4, 8, 16, 48], "the MSB's dummy half again its weight: the X wires of bits 0 to 4 do not scale"),
         "c1": (24, "A total near 1.0 pF with wires and wells"),
-        "c2": (12, "B total near 0.5 pF with wires and wells"),
+        "c2": (9, "B total near 0.5 pF with wires, wells and dummies"),
         "cn1": (0, "Cgs1 is 1 % of the node"),
         "cn2": (0, "Cgs2 is 1 % of the node"),
     },
@@ -115,8 +117,9 @@ def draw_side(sheet, bank, side, x, y):
     for k, units in enumerate(SEGMENTS[1:], start=1):
         column = x + 300 + 200 * k
         node = f"X{bank}{side}{k}"
-        note = spec["dummy"][3] if first and k == 1 else ""
-        sheet.mos(column, y + 300, "lv_pmos", f"M2D{bank}{side}{k}", pmos_units(spec["dummy"], units), a_other,
+        note = (spec["dummy"][3] if k == 1 else spec["dummy_fingers"][1] if k == 6 else "") if first else ""
+        fingers = spec["dummy_fingers"][0][k - 1]
+        sheet.mos(column, y + 300, "lv_pmos", f"M2D{bank}{side}{k}", pmos_units(spec["dummy"], fingers), a_other,
                   node, b, node, note)
         sheet.mos(column, y + 420, "lv_pmos", f"SWA{bank}{side}{k}", pmos_units(spec["switch"], units),
                   f"D{k - 1}", node, node, a, "as its segment's switch, closed while the bit is 0" if first and k == 1 else "")
