@@ -11,11 +11,11 @@ M0's drain, the output taken crosswise through the buffer):
 
 With gds = 0 and no floating capacitance this is H(s) = 1 / (s^2 C1 C2 / (gm1 gm2) + s C1 / gm2 + 1)
 for gm1 = gm2, Q = sqrt(C2 / C1). C holds the node totals and the residues of the floating
-capacitances (Cgs1 against CN1, Cgs2 against CN2, Cgd2 of the off segments); every entry moves
-linearly with the code, since each unit of M2 takes its Cgd from A-to-A to A-to-B when its switch
-opens. The buffer is A0 / (1 + s / wb), and its input conductance is read at B. gds is the
-weak-inversion drain term with channel-length modulation, gds = ID (exp(-VSD / UT) / (UT (1 -
-exp(-VSD / UT))) + 1 / VA).
+capacitances (Cgs1 against CN1, Cgs2 and Cgd2 of M2, and the complementary dummies). Each
+entry is taken linear in the code: an open segment's Cgd2 moves from A-to-A to A-to-B, and its
+dummy moves as much back, so what is left moves little and in step with the weights. The buffer
+is A0 / (1 + s / wb), and its input conductance is read at B. gds is the weak-inversion drain
+term with channel-length modulation, gds = ID (exp(-VSD / UT) / (UT (1 - exp(-VSD / UT))) + 1 / VA).
 
 The noise parameters come from the core run's output noise, split by source. The channel noise
 of M0, M1 and M2 is their shot noise times one factor, since the kit's PMOS gives well above

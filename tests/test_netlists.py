@@ -67,3 +67,26 @@ def test_dac_unit_count():
     outputs = [words for words in (line.split() for line in top.splitlines())
                if words and words[-1] == "lecbiquad_dac_unit" and "IOUT" in words]
     assert len(outputs) == 64, f"{len(outputs)} units reach IOUT, 64 expected (63 switched, one always on)"
+
+
+# ---- FOLDED EXTRACTION ----
+
+def test_fold_drops_the_lumped_source_of_a_joined_finger():
+    import sys
+    sys.path.insert(0, str(ROOT / "layout"))
+    from merge_fingers import folded
+
+    lines = [
+        "X1 XHP6 AHN XHP6 BHP sg13_lv_pmos ad=0.171p pd=1.28u as=28.049p ps=0.18367m w=0.9u l=0.18u pre_layout=0",
+        "X2 XHP6 AHN XHP6 BHP sg13_lv_pmos ad=0.171p pd=1.28u as=0 ps=0 w=0.9u l=0.18u pre_layout=0",
+        "X3 DHP6 AHN BHP BHP sg13_lv_pmos ad=0.418p pd=2.58u as=0.2p ps=1.5u w=2.2u l=0.18u pre_layout=0",
+        "C1 XHP6 AHN 2.5f",
+    ]
+    others, devices = folded(lines)
+    assert others == ["C1 XHP6 AHN 2.5f"]
+    assert len(devices) == 2
+    joined = [device for device in devices if " XHP6 AHN XHP6 " in device]
+    assert joined == ["XM0 XHP6 AHN XHP6 BHP sg13_lv_pmos w=0.9u l=0.18u ad=0.171p as=0.171p pd=1.28u ps=1.28u "
+                      "pre_layout=0 m=2"]
+    # a finger between two nets keeps both its areas, taken in the folded order
+    assert "ad=0.2p as=0.418p pd=1.5u ps=2.58u" in [device for device in devices if "DHP6" in device][0]
