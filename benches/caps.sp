@@ -34,38 +34,45 @@ ialn 0 aln dc 0 ac 0
 iblp 0 blp dc 0 ac 0
 ibln 0 bln dc 0 ac 0
 vsupplycopy rangecopy 0 {range}
+vcodecopy codecopy 0 {code}
 
 .control
 set num_threads=1
+let high = 0
+let probe = 0
 op
 let high = v(rangecopy)
-* The test runs at 20 times the design cutoff of code 63, where each node is
-* capacitive to within a few percent.
+
+* The test runs at 20 times the design cutoff of the code, where each node is capacitive
+* to within a few percent. At a fixed frequency far above a low code's cutoff, the open
+* segments' drains and the dummies' switches no longer follow, and A reads low.
+let probe = (1 + 9 * high) * 50e6 * (v(codecopy) + 1) / 64
+set frequency = "$&probe"
 if high > 0.5
   alter @iahp[acmag] = 1
   alter @iahn[acmag] = -1
-  ac lin 1 500meg 500meg
-  let cap = imag(2 / (v(ahp) - v(ahn))) / (2 * pi * 500e6) * 1e12
+  ac lin 1 $frequency $frequency
+  let cap = imag(2 / (v(ahp) - v(ahn))) / (2 * pi * probe) * 1e12
   echo "c_a_pf = $&cap"
   alter @iahp[acmag] = 0
   alter @iahn[acmag] = 0
   alter @ibhp[acmag] = 1
   alter @ibhn[acmag] = -1
-  ac lin 1 500meg 500meg
-  let cap = imag(2 / (v(bhp) - v(bhn))) / (2 * pi * 500e6) * 1e12
+  ac lin 1 $frequency $frequency
+  let cap = imag(2 / (v(bhp) - v(bhn))) / (2 * pi * probe) * 1e12
   echo "c_b_pf = $&cap"
 else
   alter @ialp[acmag] = 1
   alter @ialn[acmag] = -1
-  ac lin 1 50meg 50meg
-  let cap = imag(2 / (v(alp) - v(aln))) / (2 * pi * 50e6) * 1e12
+  ac lin 1 $frequency $frequency
+  let cap = imag(2 / (v(alp) - v(aln))) / (2 * pi * probe) * 1e12
   echo "c_a_pf = $&cap"
   alter @ialp[acmag] = 0
   alter @ialn[acmag] = 0
   alter @iblp[acmag] = 1
   alter @ibln[acmag] = -1
-  ac lin 1 50meg 50meg
-  let cap = imag(2 / (v(blp) - v(bln))) / (2 * pi * 50e6) * 1e12
+  ac lin 1 $frequency $frequency
+  let cap = imag(2 / (v(blp) - v(bln))) / (2 * pi * probe) * 1e12
   echo "c_b_pf = $&cap"
 end
 .endc

@@ -9,7 +9,10 @@ vinn inn cm dc 0 ac -0.5
 * The pins are stepped with alter and the circuit is never reset, so every code sees
 * the same mismatch draw; code 31 of the low range is run again at the end to show it.
 * 50 points a decade: the MSB step is 3 % of fc, and straight-line interpolation on the
-* 10 a decade grid moved a cutoff by up to 1.3 % with its place between grid points.
+* 10 a decade grid moved a cutoff by up to 1.3 % with its place between grid points. Each
+* sweep spans 0.1 to 3 times the law's cutoff of its code (34 kHz and 360 kHz a unit at tt),
+* which holds every corner's cutoff (0.95 to 1.35 times the law) and puts the first point,
+* the DC reference, 0.1 mdB below DC.
 .control
 set num_threads=1
 * Only the four figure nodes are kept, and each code's plot is destroyed once written:
@@ -28,7 +31,12 @@ while bank < 2
     alter ed2 gain = (floor(step / 4) - 2 * floor(step / 8))
     alter ed1 gain = (floor(step / 2) - 2 * floor(step / 4))
     alter ed0 gain = (step - 2 * floor(step / 2))
-    ac dec 50 1e3 1e8
+    let unit = 34e3 + bank * 326e3
+    let low = 0.1 * unit * (step + 1)
+    let high = 3 * unit * (step + 1)
+    set fstart = "$&low"
+    set fstop = "$&high"
+    ac dec 50 $fstart $fstop
     set file = mono_r{$&bank}_c{$&step}.raw
     write $file v(outp) v(outn) v(inp) v(inn)
     destroy all
@@ -44,7 +52,7 @@ alter ed3 gain = 1
 alter ed2 gain = 1
 alter ed1 gain = 1
 alter ed0 gain = 1
-ac dec 50 1e3 1e8
+ac dec 50 108.8e3 3.264e6
 write mono_repeat.raw v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

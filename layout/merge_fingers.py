@@ -1,10 +1,19 @@
 #!/usr/bin/env python3
-"""Folds the identical fingers that Magic extracts one by one into kit devices with m."""
+"""Folds the fingers that Magic extracts one by one into kit devices with m."""
 import collections
 import re
 import sys
 
 KEPT = {"w", "l", "ad", "as", "pd", "ps", "pre_layout"}
+AREAS = ("ad", "as", "pd", "ps")
+SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise ValueError(f"unreadable value {text}")
+    return float(match[1]) * SUFFIX[match[2]]
 
 
 def lumped(values):
@@ -18,11 +27,13 @@ def lumped(values):
 
 
 def folded(lines):
-    """Fingers with the same model, sizes, diffusion areas and nets become one device with
-    m = their count. The kit's model multiplies such a device exactly, and its mismatch sigma
-    scales with 1/sqrt(m W L). Merging into ng fingers instead lost about 37 fF of the gate
-    and overlap charge of M1 (38 fingers of 10 um), so it is not done. Drain and source are
-    taken in one order, and a finger drawn the other way round has its areas swapped."""
+    """Fingers with the same model, nets, width and length become one device with m = their
+    count, and the mean of their diffusion areas and perimeters. The kit's model multiplies
+    such a device exactly and its junctions are linear in area and perimeter, so the totals
+    are kept; its mismatch sigma scales with 1/sqrt(m W L). Merging into ng fingers instead
+    lost about 37 fF of the gate and overlap charge of M1 (38 fingers of 10 um), so it is not
+    done. Drain and source are taken in one order, and a finger drawn the other way round has
+    its areas swapped."""
     groups = collections.OrderedDict()
     others = []
     for line in lines:
@@ -32,7 +43,7 @@ def folded(lines):
             continue
         drain, gate, source, bulk, model = words[1:6]
         values = dict(word.split("=", 1) for word in words[6:])
-        if set(values) - KEPT:
+        if set(values) != KEPT:
             raise ValueError(f"unexpected parameters in: {line}")
         if drain == source:
             lumped(values)
@@ -40,12 +51,17 @@ def folded(lines):
         if (drain, source) != (first, second):
             values["ad"], values["as"] = values["as"], values["ad"]
             values["pd"], values["ps"] = values["ps"], values["pd"]
-        sizes = " ".join(f"{key}={values[key]}" for key in ("w", "l", "ad", "as", "pd", "ps", "pre_layout"))
-        key = (first, gate, second, bulk, model, sizes)
-        groups[key] = groups.get(key, 0) + 1
+        key = (first, gate, second, bulk, model, values["w"], values["l"], values["pre_layout"])
+        sums = groups.setdefault(key, [0] + [0.0] * len(AREAS))
+        sums[0] += 1
+        for index, name in enumerate(AREAS, start=1):
+            sums[index] += value(values[name])
 
-    devices = [f"XM{number} {drain} {gate} {source} {bulk} {model} {sizes} m={count}"
-               for number, ((drain, gate, source, bulk, model, sizes), count) in enumerate(groups.items())]
+    devices = []
+    for number, ((drain, gate, source, bulk, model, w, l, pre_layout), (count, *sums)) in enumerate(groups.items()):
+        areas = " ".join(f"{name}={total / count:.6g}" for name, total in zip(AREAS, sums))
+        devices.append(f"XM{number} {drain} {gate} {source} {bulk} {model} w={w} l={l} {areas} "
+                       f"pre_layout={pre_layout} m={count}")
     return others, devices
 
 

@@ -85,8 +85,29 @@ def test_fold_drops_the_lumped_source_of_a_joined_finger():
     others, devices = folded(lines)
     assert others == ["C1 XHP6 AHN 2.5f"]
     assert len(devices) == 2
-    joined = [device for device in devices if " XHP6 AHN XHP6 " in device]
-    assert joined == ["XM0 XHP6 AHN XHP6 BHP sg13_lv_pmos w=0.9u l=0.18u ad=0.171p as=0.171p pd=1.28u ps=1.28u "
-                      "pre_layout=0 m=2"]
+    joined = [device.split() for device in devices if " XHP6 AHN XHP6 " in device]
+    assert len(joined) == 1
+    values = dict(word.split("=") for word in joined[0][6:])
+    assert values["m"] == "2"
+    for name, expected in (("ad", 0.171e-12), ("as", 0.171e-12), ("pd", 1.28e-6), ("ps", 1.28e-6)):
+        assert float(values[name]) == pytest.approx(expected, rel=1e-6), name
+
     # a finger between two nets keeps both its areas, taken in the folded order
-    assert "ad=0.2p as=0.418p pd=1.5u ps=2.58u" in [device for device in devices if "DHP6" in device][0]
+    other = dict(word.split("=") for word in [device for device in devices if "DHP6" in device][0].split()[6:])
+    assert float(other["ad"]) == pytest.approx(0.2e-12, rel=1e-6)
+    assert float(other["as"]) == pytest.approx(0.418e-12, rel=1e-6)
+
+
+def test_fold_keeps_the_total_area_of_unlike_fingers():
+    import sys
+    sys.path.insert(0, str(ROOT / "layout"))
+    from merge_fingers import folded
+
+    lines = [f"X{i} AHP D5 XHP6 XHP6 sg13_lv_pmos ad=95f pd=0.88u as={area} ps={edge} w=0.5u l=0.13u pre_layout=0"
+             for i, (area, edge) in enumerate([("95f", "0.88u")] * 3 + [("0.17p", "1.68u")])]
+    _, devices = folded(lines)
+    assert len(devices) == 1
+    values = dict(word.split("=") for word in devices[0].split()[6:])
+    assert int(values["m"]) * float(values["as"]) == pytest.approx(3 * 95e-15 + 0.17e-12, rel=1e-6)
+    assert int(values["m"]) * float(values["ps"]) == pytest.approx(3 * 0.88e-6 + 1.68e-6, rel=1e-6)
+    assert int(values["m"]) * float(values["ad"]) == pytest.approx(4 * 95e-15, rel=1e-6)
