@@ -25,6 +25,7 @@ CORNER_WORDS = {"tt": "tt, 1.2 V, 27 C", "slow_cold": "ss, 1.08 V, 0 C, wcs pass
                 "fast_hot": "ff, 1.32 V, 70 C, bcs passives"}
 RANGE_WORDS = {0: "low range (RANGE = 0)", 1: "high range (RANGE = 1)"}
 RESPONSE_CODES = (0, 31, 63)
+Q_CODES = (0, 7, 31, 63)
 ITEM = re.compile(r"(?P<value>\S+) ?(?P<unit>\S*) \((?P<limit>[^)]*)\) at (?P<where>[^;]*)"
                   r"(?:; (?P<count>\d+) values from (?P<least>\S+) to (?P<greatest>\S+))?")
 PLOT = {"dpi": 100}
@@ -65,6 +66,25 @@ def spec_items(report_path):
         if match:
             items[match[1]] = {"name": match[1], "status": "pass" if match[2] == "met" else "fail", "text": match[3]}
     return report["verdict"], items
+
+
+def fitted_q(signoff):
+    """Q fitted at the core's B nodes by the ac bench: (corner, range, code) to Q, from the run's values."""
+    path = signoff / "lecbiquad" / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file not found")
+    values = {}
+    for row in csv.DictReader(io.StringIO(path.read_text())):
+        if row["row"] != "q_fit":
+            continue
+        match = re.fullmatch(r"(\w+) code=([\d.]+) range=([\d.]+)", row["where"])
+        if not match:
+            raise DatasheetError(f"{path}: unread place {row['where']!r} of q_fit")
+        values[match[1], int(float(match[3])), int(float(match[2]))] = float(row["value"])
+    expected = {(corner, bank, code) for corner in CORNERS for bank in (0, 1) for code in Q_CODES}
+    if set(values) != expected:
+        raise DatasheetError(f"{path}: q_fit is not given at every corner, range and code {Q_CODES}")
+    return values
 
 
 def model_tables(signoff):
@@ -272,6 +292,7 @@ def write(args):
     area = core_report["figures"]["lecbiquad_core.area_um2"]
     models = model_tables(signoff)
     figures = model_figures(signoff)
+    q_fit = fitted_q(signoff)
     sweep = read_csv(sweeps / "cutoff.csv")
     hd3 = read_csv(sweeps / "hd3.csv")
     noise = read_csv(sweeps / "noise.csv")
@@ -402,9 +423,17 @@ def write(args):
             frequency, gain = responses[bank, code]
             lines.append([RANGE_WORDS[bank].split(" (")[0], code, si(cutoff_hz(frequency, gain), "Hz"),
                           f"{dc_gain_db(frequency, gain):.2f} dB", f"{peaking_db(frequency, gain):.2f} dB",
-                          f"{float(models['tt'][bank, code]['q']):.3f}"])
-    text += table(["range", "code", "cutoff", "DC gain", "peaking", "Q (model)"], lines)
+                          f"{q_fit['tt', bank, code]:.3f}", f"{float(models['tt'][bank, code]['q']):.3f}"])
+    text += table(["range", "code", "cutoff", "DC gain", "peaking", "Q (fitted)", "Q (model)"], lines)
     text += [".. image:: datasheet_response.png", "   :width: 90%", ""]
+    text += ["Q is fitted by the ``ac`` bench to the response at the active bank's B nodes, from 0.1 to 3 fc,",
+             "with a numerator that takes up the feed-forward zeros, so it is the Q of the core's poles",
+             f"(extracted, {run}). Complementary dummies on the M2 segments hold it over the code.", ""]
+    lines = []
+    for corner in CORNERS:
+        for bank in (0, 1):
+            lines.append([corner, RANGE_WORDS[bank].split(" (")[0]] + [f"{q_fit[corner, bank, code]:.3f}" for code in Q_CODES])
+    text += table(["corner", "range"] + [f"code {code}" for code in Q_CODES], lines, "Q of the core's poles, extracted")
 
     # CODE
     text += ["Distortion, noise and power against the code", "--------------------------------------------", ""]

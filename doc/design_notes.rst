@@ -61,8 +61,11 @@ The schematic is written by ``xschem/lecbiquad_core.py`` from its size table.
    M1                     380 / 0.18 um, 38 fingers   60 / 0.18 um, 6 fingers     the sum VSG1 + VSG2 hangs on W1 W2
    M2 unit                2.2 / 0.18 um               0.3 / 0.18 um               64 units, one finger each
    switch unit            0.5 / 0.13 um               0.15 / 0.13 um              drop of a few mV (table below)
-   C1, C2 (26.5 fF MIM)   0, 4 units                  24, 12 units                node totals with wires and wells
-   CN1, CN2               4, 3 units                  none                        see neutralisation
+   dummy finger           0.54 / 0.18 um              0.15 / 0.18 um              see Q over the code
+   dummy fingers, bit k   2^k, and 43 for bit 5       2^k, and 48 for bit 5       the MSB's dummy against the X wires
+   dummy switches         as the switch unit          as the switch unit          SWA to A, SWB to B
+   C1, C2 (26.5 fF MIM)   1, 0 units                  24, 9 units                 Q near 0.71 with the dummies
+   CN1, CN2               4, 0 units                  none                        see neutralisation
    ====================== =========================== =========================== =========================================
 
 Bank L is not a tenth of bank H. Its devices are a small part of its node capacitance, so M1
@@ -108,14 +111,14 @@ margin of the ``sat`` bench (schematic core with estimated wires, bank H first).
 
 .. table:: ``sat`` at slow_cold, schematic
 
-   ===================================================== ============== ==============
-   sizing                                                 margin, high   margin, low
-   ===================================================== ============== ==============
-   M1 290 um, M2 141 um, L 0.18 um (bank L a tenth)      5.3 mV         2.2 mV
-   M1 at L 0.13 um (same widths)                         -6.7 mV        -9.8 mV
-   M1 380 um in bank H, 60 um in bank L, M2L 0.4 um units 13.3 mV        37.5 mV
-   as above, M2L 0.3 um units                            13.3 mV        23.6 mV
-   ===================================================== ============== ==============
+   ====================================================== ============ ===========
+   sizing                                                 margin, high margin, low
+   ====================================================== ============ ===========
+   M1 290 um, M2 141 um, L 0.18 um (bank L a tenth)       5.3 mV       2.2 mV
+   M1 at L 0.13 um (same widths)                          -6.7 mV      -9.8 mV
+   M1 380 um in bank H, 60 um in bank L, M2L 0.4 um units 13.3 mV      37.5 mV
+   as above, M2L 0.3 um units                             13.3 mV      23.6 mV
+   ====================================================== ============ ===========
 
 - At L = 0.13 um the kit's PMOS needs about 12 mV more VSG at the same current per square,
   which outweighs the squares gained, so M1 stays at 0.18 um.
@@ -124,14 +127,15 @@ margin of the ``sat`` bench (schematic core with estimated wires, bank H first).
 - Bank L's M2 went back from 0.4 to 0.3 um units to raise VSG2 at fast_hot (166 mV at code 0
   against 157 mV), at 14 mV of its headroom.
 
-Cutoff against the code
------------------------
+Cutoff against the code (release 3)
+-----------------------------------
 
+This section describes the core of release 3, before the complementary dummies (next section).
 An off segment's drain follows B, so its Cgd moves from A-to-A crosswise to A-to-B crosswise,
-and node A loses capacitance towards code 0. The ``caps`` bench prints the totals for each code
-(extracted core, tt):
+and node A loses capacitance towards code 0. The ``caps`` bench printed the totals for each code
+(extracted core of release 3, tt, probed at a fixed 500 MHz and 50 MHz):
 
-.. table:: Node totals and cutoff against the code, tt, extracted
+.. table:: Node totals and cutoff against the code, tt, extracted, release 3
 
    ===== =========== =========== ============== =========== =========== ==============
    code  A, low pF   B, low pF   fc / law, low  A, high pF  B, high pF  fc / law, high
@@ -175,17 +179,29 @@ Core layout
 The core is drawn by ``layout/lecbiquad_core.tcl`` with the kit's Magic generators, every size
 read from the netlist that xschem writes (``make layout``). From the bottom: bit inverters,
 bank L, bank H, bank H's MIM block, bank L's MIM block. In each bank the M0 pair shares one VDD
-well with its drain columns in ABBA order, and M1 is split P | N | P in three wells. Each
-side's M2 segments are contiguous in one well on B, ordered by size towards the middle of the
-row, under a row of their switches in the same order (see the design failures for why M2 is
-not interleaved). Sources and ties run in a Metal1 band under each strip. Drains, gates and
-bands reach Metal3 buses between the rows. The MIM units (4.2 um) stand in columns of one top
-node, strapped on TopMetal1, in mirrored column pairs inside a ring of dummies. The cell is
-25,892 um2 (``signoff run signoff/lecbiquad_core.toml``, figure area_um2).
+well with its drain columns in ABBA order, and M1 is split P | N | P in three wells. Sources and
+ties run in a Metal1 band under each strip. Drains, gates and bands reach Metal3 buses between
+the rows. The MIM units (4.2 um) stand in columns of one top node, strapped on TopMetal1, in
+mirrored column pairs inside a ring of dummies.
 
-``signoff run signoff/lecbiquad_core.toml`` gives zero DRC errors on the kit's deck, an LVS
-match, the row core_fc_high_code63 met at every corner, and the planted layout fault (a Via1
-left out on the bit inverters' NMOS drains) caught by LVS.
+Each side's M2 segments are contiguous in one strip on B, ordered by size towards the middle of
+the row (see the design failures for why M2 is not interleaved). Beside them, in a second well
+on B, each segment's SWB sits in the same order with the segment's complementary dummy over it,
+and side N mirrors side P. Over the segments stand the A clamp and SW6 to SW1, packed from the
+outer end, and over each SWB and dummy stands its SWA, every switch in a well of its own. The
+dummies are wired on Metal1 only. Their source band (X) runs on over SWB, whose drains end on
+it, and X rises from that band to a bus next to its D bus. The shorter bus of each pair is
+drawn on to the other's length, and P and N buses share tracks in the D band. The gates of a
+side's segments and dummies meet on one Metal1 line, which goes up near the middle to the other
+side's A bus. The source bands of the segments and SWB form one rail that goes down to B near
+the middle. The unit's drain rises into a drain column of SW6, and both A buses lie lowest in
+the A band, so A stays out of the D band.
+
+The cell is 55,710 um2 (``signoff run signoff/lecbiquad_core.toml``, figure area_um2, commit
+65bc968), against 25,892 um2 before the dummies. ``signoff run signoff/lecbiquad_core.toml``
+gives zero DRC errors on the kit's deck, an LVS match, the row core_fc_high_code63 met at every
+corner, and the planted layout fault (a Via1 left out on the bit inverters' NMOS drains) caught
+by LVS.
 
 Capacitance of the core's nodes, wire estimate of the first release against Magic's
 extraction (capacitance only, all coupling summed), and the n-well estimate against the wells
@@ -203,7 +219,11 @@ drawn (NWell area and edge in the GDS times the kit's ddnwpsub junction):
    ========= ============== =============== ============== ============
 
 The wire on A is mostly the riser and bus from the devices to the MIM block, and the wells are
-dominated by their edge. The drawn wells replace the estimates in ``spice/lecbiquad.spice``,
+dominated by their edge. The table is the core of release 2. With the dummies (commit 65bc968,
+folded extraction) the wires are 110 and 112 fF on AHP and AHN, 48 and 50 fF on BHP and BHN,
+120 and 119 fF on ALP and ALN, and 70 and 64 fF on BLP and BLN. Each B now has two wells, one
+under the segments and one under SWB and the dummies, with 351 um2 and 201 um of edge in bank H
+(118 fF) and 282 um2 and 212 um in bank L (120 fF). The drawn wells replace the estimates in ``spice/lecbiquad.spice``,
 and the core's wire estimates are gone, since every run now simulates the extracted core.
 Together they took fc at code 63 of the high range, slow_cold, from 21.2 MHz (schematic with
 estimates) to 19.3 MHz, under the 20 MHz row. A has no MIM left in bank H, so we took it from
@@ -436,14 +456,14 @@ Node A is M1's source and M2's drain, node B is M2's source and M0's drain:
 - gm = ID / (n UT), and gds = ID (exp(-VSD / UT) / (UT (1 - exp(-VSD / UT))) + 1 / VA), the
   weak-inversion drain term with channel-length modulation.
 - (G + sC) [vA, vB] = -(G_in + s C_in) vin, where C holds the node totals and the residues of
-  the floating capacitances (Cgs1 against CN1, Cgs2 against CN2, and Cgd2 of the off segments).
+  the floating capacitances (Cgs1 against CN1, Cgs2 and Cgd2 of M2, and the dummies).
 - The buffer is A0 / (1 + s / wb) with its input conductance at B.
 
 With gds = 0 and no floating capacitance this is 1 / (s^2 C1 C2 / gm^2 + s C1 / gm + 1). The
-model finds fc on |H|, Q and f0 from det(G + sC), the DC gain, HD3 at fc/5 from both sides in
+model finds fc on ``|H|``, Q and f0 from det(G + sC), the DC gain, HD3 at fc/5 from both sides in
 time with each device on its exponential law and its drain factor, and the output noise from
-10 Hz to fc as the shot noise of M0, M1, M2 and the buffers with the source resistors' thermal
-noise.
+10 Hz to fc from the channel and flicker noise of M0, M1, M2 and the buffers, read from the core's
+noise run, with the source resistors' thermal noise (below).
 
 The ``model`` bench (``benches/model.py``) reads every parameter from block runs at the corner
 being judged, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``:
@@ -674,3 +694,38 @@ Design failures
   node starts at 0 V and the operating point converges at every corner. HD3 moved by at most
   0.063 dB (``signoff sim signoff/lecbiquad.toml hd3 --corner C``, commits fc1e2a6 and 980f9b3,
   release 3 core), and ``tran``, ``step`` and ``power`` by less than their printed digits.
+- The first complementary dummies lay over their segments, with X rising between the segment's
+  drain stubs. The D-X coupling reached 45 to 65 fF for segment 6, a constant A-B capacitance
+  of 80 to 120 fF a side across M2, and D6 read 62 to 82 fF. Each dummy now lies over its SWB
+  beside the segments, and X rises on its own band, so the D-X coupling is nil.
+- Splitting the segments into one strip each, with SWB between them, added 12 end dummies on B
+  next to A' gates a side and made the rows 232 um wide. A rose to 150 fF, because A_N sat high
+  in the A band and every switch drain crossed 13 buses. The segments are one strip again, and
+  both A buses lie lowest.
+- A buses in the D band ran the row's full width and coupled 18 fF between A_P and A_N. A now
+  reaches the D band's devices from the A band.
+- A segment strip's gate riser next to an end dummy shorted A' to B, through the strap touching
+  the dummy's tie. That gate is now taken up beside the column.
+- Magic's extraction gives a device whose source and drain are one net that net's whole
+  diffusion area as its source, although every finger on the net, that one too, carries its
+  own share as its drain. In release 3 an end dummy of M1 on VSS carried 36.6 um2 and 296 um,
+  the strip's whole VSS diffusion again, and an end dummy of the segments put 32.8 um2 of A_N
+  against B_N. Every complementary dummy is such a device, so each X carried a junction to B of
+  up to 28 um2 more than it has. With it the law read 0.94 at low codes (tt, extracted, commit
+  1ba4fe8). ``layout/merge_fingers.py`` now gives such a finger its drain's share as its
+  source, which took the law to 0.99. A 0.3 um shift of the layout had moved the lump onto an
+  A-B junction of the unit and taken fc at code 63 of the high range, slow_cold, from 20.65 to
+  19.97 MHz, so the fix matters beyond the dummies.
+- With the dummies the extracted core had 268 devices against 120, and a ``mono`` sample took
+  144 s against 101 s. Each of its 129 codes needs an operating point, which at this size
+  takes dynamic gmin stepping and about 1.1 s, against 0.13 s for 250 AC points, so a narrower
+  sweep saved almost nothing. ``layout/merge_fingers.py`` now folds the fingers of one device
+  whose areas differ into one device with m and their mean areas, which keeps the junctions'
+  totals exactly, and the core has 193 devices. The ``ac`` figures were unchanged to four
+  digits and a sample takes 119 s (``signoff sim signoff/lecbiquad.toml mono --corner tt
+  --samples 2``).
+- The ``caps`` bench probed every code at 20 times the cutoff of code 63. At code 0 that is
+  1,300 times its own cutoff, where the open segments' drains (held to B through a channel of a
+  few MOhm) and the dummies' switches no longer follow, and A of bank H read 0.737 pF where the
+  filter sees 0.945 pF. The probe now scales with the code, which leaves code 63 unchanged.
+

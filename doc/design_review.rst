@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed by hand calculation before any circuit was drawn, and a second reading
 of the plan added the stopband case (9). After the first release the changed plan (segmented M2)
-was read again by hand calculation, which added findings 10 to 14. The figures in the last
+was read again by hand calculation, which added findings 10 to 14. Before the fourth-order
+cascade and the calibration, the plan's new parts were read against the figures of releases 1
+to 3, which added findings 15 to 21. The figures in the last
 column are from the CI run named in the README's results, on the extracted core, unless
 another run is named. Each line gives the failing case,
 its severity, what was done and the test or run that covers it. Rows named here are in
@@ -132,6 +134,56 @@ row stays in ``signoff/pending``.
        drawn.
      - The project's row ``hd3_code0`` (codes 0 of both ranges, every corner); ``sat`` prints
        ``switch_mv``. Switch drop at most 3.1 mV (``sat``, fast_hot); HD3 at code 0 from -54.5 dBc (fast_hot, low range) to -76.4 dBc.
+
+   * - 15
+     - blocker
+     - Q is 0.75 at code 63 and 0.86 at code 0 of the high range, since each open segment's Cgd2
+       moves from A'-A to A'-B (finding 13). A cascade of two such sections peaks by about 2 dB
+       and moves its cutoff by 14 %, and the calibration's 90-degree point is the cutoff only at
+       Q = 0.707. MIM on the top bits broke the MSB step (finding 13).
+     - Every segment has a complementary dummy with its gate on the other side's A, whose joined
+       source and drain are switched to its own A while the segment is open and to B while it
+       conducts. The dummies are sized from the fitted Q and the MSB step on the extracted core,
+       the MSB's dummy larger against the X wires that do not scale with the weights (design
+       notes, Q over the code). C2 and CN2 of bank H were taken out and one unit of C1 put in.
+     - The project's row ``q_fit`` (Q fitted at the core's B nodes, codes 0, 7, 31 and 63 of both
+       ranges, every corner, within 0.707 +- 0.03), judged in the same run as ``monotonic`` and
+       ``msb_step``; the ``caps`` bench at codes 0, 31, 32 and 63 and the ``step`` bench at code
+       31 of the high range (design notes).
+   * - 16
+     - blocker
+     - A PMOS section b of Q 1.307 needs about 1.84 times the current and 37 mV more of VSG1 +
+       VSG2 than the 13 mV of margin at a 0.25 V input allows.
+     - The plan makes section b a complementary NMOS section that takes its headroom from VDD.
+     - Not built yet: the cascade ``lecbiquad4`` and its rows stand in ``signoff/pending``.
+   * - 17
+     - major
+     - A shifter into a PMOS section b sees 0.39 to 0.52 pF of input and puts its pole near fc.
+     - No shifter: section a drives section b's M1 gate, counted in section a's C2.
+     - Not built yet (``signoff/pending``).
+   * - 18
+     - major
+     - Section a of Q 0.541 is bounded by B's device capacitance, so its w0 is 0.8 to 1.0 of the
+       core's, and unequal w0 peaks the response.
+     - Section a's current from its measured B total; the sections' w0 within 2 %.
+     - Not built yet (``signoff/pending``).
+   * - 19
+     - blocker
+     - A 90-degree search on the buffered output finds w0 behind the buffer's pole, 12 to 18 %
+       above the tone.
+     - The comparator samples B; remaining lags budgeted in degrees; Q held (finding 15).
+     - Not built yet: the calibration stands in ``signoff/pending``. Finding 15's row holds Q.
+   * - 20
+     - major
+     - Integer NDIV leaves gaps of 30 to 40 % on the high range, and 40 MHz reaches 10 MHz only.
+     - CLK up to 80 MHz; the radio scales the searched code by the (code + 1) law.
+     - Not built yet (``signoff/pending``).
+   * - 21
+     - major
+     - A search that starts when RSTN rises runs while the bias settles (up to 507 us at
+       slow_cold), and a RANGE or NDIV change leaves a stale code.
+     - A settle count before the search; a change restarts it.
+     - Not built yet (``signoff/pending``).
 
 Kit rules
 ---------
