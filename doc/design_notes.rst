@@ -173,6 +173,95 @@ need units of 3.5 fF that follow Cgd over the corners. We keep the smooth law wi
 since no row binds on it (fc at code 0 has a margin of three to one) and the model carries
 Cgd2 for each code.
 
+Q over the code
+---------------
+
+The ``ac`` bench fits (b0 + b1 s + b2 s^2) / (1 + s / (Q w0) + s^2 / w0^2) to the response at the
+active bank's B nodes from 0.1 to 3 fc (``lecbiquad/measure.py``, ``fit_biquad``). The numerator
+takes up the feed-forward zeros, so Q is that of the core's poles: on the core of release 3 a
+fit without it moved by up to 0.16 with the band, and one on the outputs read 0.1 high, since
+the buffers' pole at 4 to 5 fc bends the response. The project's row ``q_fit`` holds it within
+0.707 +- 0.03 at codes 0, 7, 31 and 63 of both ranges at every corner.
+
+.. table:: Fitted Q of the core of release 3, ``signoff sim signoff/lecbiquad.toml ac --corner tt``, extracted
+
+   ===== ====== ====== ======= =======
+   range code 0 code 7 code 31 code 63
+   ===== ====== ====== ======= =======
+   low   0.743  0.737  0.722   0.699
+   high  0.851  0.839  0.792   0.733
+   ===== ====== ====== ======= =======
+
+Each open segment's Cgd2 moves from A'-to-A to A'-to-B as its drain follows B, so Q rises as
+the code falls. Every segment now has a complementary dummy: the same device with its gate on
+the other side's A and its bulk on B, whose joined source and drain (node X) go to its own A
+through SWA while the segment is open and to B through SWB while it conducts. SWA is the
+segment's switch with the bit in place of its inverse. The capacitance that D moves between A
+and B, X moves back, at every code and corner, so both nodes sit at their largest total at every
+code: B as at code 63 without the dummies and A as at code 0. C2 of bank H therefore came down,
+from 4 units to none.
+
+The dummies were sized in three steps, each on the fitted Q and the MSB step:
+
+- Schematic, tt, high range (no wires): no dummy gave Q 0.843 to 0.731 from code 0 to 63, a
+  dummy of half a unit (1.1 um a unit in bank H, 0.15 um in bank L) 0.755 to 0.781, so it
+  overcompensated; 0.9 um gave 0.734 to 0.746 with C2 of bank H at 2 units.
+- The first drawn core (commit 1ba4fe8) held Q flat (0.756 to 0.763 low, 0.778 to 0.792 high,
+  tt) but gave an MSB step of 0.59 LSB on the low range and 0.41 LSB on the high range
+  (``mono``, tt, nominal), with the law at 0.94 below code 32. Part of it was Magic's lumped
+  source area on the dummies (design failures). The rest is the wire of X, which carries more
+  than D (SWB's gate line and the dummy's gate strap to A'), by a part that does not scale with
+  the weight: 3.5 to 24 fF on X against 2.4 to 15 fF on D. Dropping X's couplings in a copy of
+  the netlist took the steps to 1.13 and 0.99 LSB, each class of coupling (to VSS and the bit
+  lines, to A', to B) doing part. From code 31 to 32 five such overheads leave for one, so the
+  MSB's dummy was made larger, which X's wire cannot be made smaller: a copy with the MSB's
+  dummy 1.5 times its weight gave 0.85 and 1.42 LSB, half its weight 0.52 and -0.30 LSB.
+- Drawn again with dummy fingers of 0.54 um in bank H (43 for bit 5) and 0.15 um in bank L (61
+  for bit 5), with C2 and CN2 of bank H out and C2 of bank L at 9 units: the low range's MSB
+  step read 1.21 to 1.37 LSB over the corners, too near 1.5 LSB for 3 sigma. With 48 fingers
+  for bit 5 of bank L and one unit of C1 in bank H it reads 0.98 to 1.11 LSB (nominal), and
+  the sizes stand.
+
+CN2 was the neutraliser of Cgs2 (A to B). With the dummies it cost Q and fc more than it gave,
+and without it the attenuation at 10 fc is at least 37.1 dB against the row's 34 dB, and the
+rejection at 4 fc of the ``tran`` rows 25.0 dB against 15 dB (release 3: 43.6 and 27.5 dB).
+
+.. table:: Fitted Q, ``signoff run signoff/lecbiquad.toml`` (commit 65bc968 with the fold of the next one), extracted
+
+   ========= ===== ====== ====== ======= =======
+   corner    range code 0 code 7 code 31 code 63
+   ========= ===== ====== ====== ======= =======
+   tt        low   0.706  0.712  0.717   0.727
+   tt        high  0.699  0.709  0.710   0.716
+   slow_cold low   0.701  0.707  0.711   0.719
+   slow_cold high  0.703  0.712  0.711   0.716
+   fast_hot  low   0.700  0.705  0.710   0.720
+   fast_hot  high  0.694  0.702  0.701   0.706
+   ========= ===== ====== ====== ======= =======
+
+Q now spans 0.694 to 0.727 over codes and corners, against 0.699 to 0.851 before. It still rises
+by about 0.02 towards code 63 in bank L, where the MSB's large dummy overcompensates, and the
+window keeps 0.010 at tt, code 63 of the low range. In the same run ``msb_step`` read 0.80 to
+1.25 LSB (3 sigma of 20 samples, slow_cold and fast_hot), ``monotonic`` no reversal in any of
+the 60 samples, and fc at code 63 of the high range at least 22.99 MHz (slow_cold).
+
+.. table:: Node totals (``caps``, probed at 20 times each code's cutoff) and fc against the law (``ac``), tt, extracted
+
+   ===== =========== =========== ============== =========== =========== ==============
+   code  A, low pF   B, low pF   fc / law, low  A, high pF  B, high pF  fc / law, high
+   ===== =========== =========== ============== =========== =========== ==============
+   0     0.996       0.512       0.987          0.945       0.472       1.046
+   31    0.971       0.511       0.982          0.943       0.456       1.010
+   32    0.969       0.506       0.982          0.933       0.451       1.016
+   63    0.943       0.519       1              0.940       0.486       1
+   ===== =========== =========== ============== =========== =========== ==============
+
+Against release 3 (A of bank H from 0.771 to 0.971 pF over the code, fc / law 1.24 at code 0),
+A moves by 1.3 % in bank H and 5.5 % in bank L, where the MSB's dummy is large. What is left of
+the law at low codes on the high range is the replica's copy error (+6 % at code 0, tt).
+
+STEP_TABLE
+
 Core layout
 -----------
 

@@ -40,8 +40,9 @@ class RawData(dict):
         raise RawFileError(self.path, f"no vector {name!r}; the file holds {', '.join(sorted(self))}")
 
 
-def read_raw(path):
-    path = pathlib.Path(path)
+def checked_plot(path, repeats=False):
+    """Header fields, vector names, data format, data and whether it is complex, of a raw file whose
+    data section holds as many values as its header says."""
     if not path.is_file():
         raise RawFileError(path, "file not found")
     content = path.read_bytes()
@@ -49,10 +50,16 @@ def read_raw(path):
         raise RawFileError(path, "file is empty")
 
     header, data_format, data = split_header(path, content)
-    fields, names = parse_header(path, header)
+    fields, names = parse_header(path, header, repeats=repeats)
     is_complex = "complex" in fields["flags"].lower()
+    check_data_size(path, data_format, data, fields["points"], len(names), is_complex)
+    return fields, names, data_format, data, is_complex
+
+
+def read_raw(path):
+    path = pathlib.Path(path)
+    fields, names, data_format, data, is_complex = checked_plot(path)
     points = fields["points"]
-    check_data_size(path, data_format, data, points, len(names), is_complex)
 
     # spicelib reads the values; the checks above and below catch what it lets through
     try:
@@ -99,17 +106,8 @@ def read_noise_sources(path):
     device the same name where the model labels them alike (PSP's channel and edge flicker noise),
     so a repeated name holds the sum of their power."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise RawFileError(path, "file not found")
-    content = path.read_bytes()
-    if not content:
-        raise RawFileError(path, "file is empty")
-
-    header, data_format, data = split_header(path, content)
-    fields, names = parse_header(path, header, repeats=True)
-    is_complex = "complex" in fields["flags"].lower()
+    fields, names, data_format, data, is_complex = checked_plot(path, repeats=True)
     points = fields["points"]
-    check_data_size(path, data_format, data, points, len(names), is_complex)
     if names[0] != "frequency":
         raise RawFileError(path, f"first vector is {names[0]!r}, not frequency")
     if data_format == "binary":
