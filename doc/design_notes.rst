@@ -260,7 +260,19 @@ Against release 3 (A of bank H from 0.771 to 0.971 pF over the code, fc / law 1.
 A moves by 1.3 % in bank H and 5.5 % in bank L, where the MSB's dummy is large. What is left of
 the law at low codes on the high range is the replica's copy error (+6 % at code 0, tt).
 
-STEP_TABLE
+The step response shows it (``make sweeps``, the ``step`` bench, 50 mV differential step after
+the bias hold, whole filter with the buffers, extracted; release 3 from the same sweep on its
+core, commit fc1e2a6). A Butterworth biquad alone overshoots by 4.3 %.
+
+.. table:: Step overshoot, %, high range, extracted
+
+   ========= ======= ================== ====== =================
+   corner    code 31 code 31, release 3 code 0 code 0, release 3
+   ========= ======= ================== ====== =================
+   tt        4.71    7.90               4.50   10.79
+   slow_cold 4.71    8.16               4.56   11.00
+   fast_hot  4.32    7.10               4.52   10.43
+   ========= ======= ================== ====== =================
 
 Core layout
 -----------
