@@ -13,9 +13,6 @@ vinn inn cm dc 0 ac -0.5
 * sweep spans 0.1 to 3 times the law's cutoff of its code (34 kHz and 360 kHz a unit at tt),
 * which holds every corner's cutoff (0.95 to 1.35 times the law) and puts the first point,
 * the DC reference, 0.1 mdB below DC.
-* Every code's operating point needs gmin stepping at this size, so the direct Newton
-* attempt is skipped: it only ever failed, and took a quarter of the run.
-.options noopiter
 
 .control
 set num_threads=1

@@ -829,4 +829,11 @@ Design failures
   1,300 times its own cutoff, where the open segments' drains (held to B through a channel of a
   few MOhm) and the dummies' switches no longer follow, and A of bank H read 0.737 pF where the
   filter sees 0.945 pF. The probe now scales with the code, which leaves code 63 unchanged.
+- Since every code's operating point in ``mono`` ended in gmin stepping, we skipped the direct
+  Newton attempt (``.options noopiter``), which cut a sample from 119 to 94 s. In the CI run of
+  commit 6643081 one code of one sample (code 56 of the low range, slow_cold, sample 3) then
+  failed gmin and source stepping alike, and ngspice's transient operating point left the
+  filter dead (-58 dB), so the rows ``monotonic`` and ``msb_step`` had no value. With the
+  direct attempt the same sample converges at every code, so the option is gone. KLU was
+  slower here (217 against 164 s a sample, three at a time at slow_cold).
 

@@ -18,8 +18,9 @@ from a 1 uA PTAT reference, so the cutoff holds over temperature. The power targ
  INP, INN --> +----------------v-------------------v--+        |
               | lecbiquad_core (drawn): bank L (1x),  |        |
               | bank H (10x), M0 / M1 and M2 in       |        |
-              | segments of (code + 1) units, C1 at A,|        |
-              | C2 at B, neutralised Cgs in bank H    |        |
+              | segments of (code + 1) units, each    |        |
+              | with a complementary dummy that holds |        |
+              | Q, C1 at A, C2 at B                   |        |
               +------------+--------------------------+        |
                            | B nodes, taken crosswise          |
               +------------v-----------------------------------v--+
@@ -102,7 +103,7 @@ make layout      # draws the core with Magic into build/layout/ (sizes from the 
 make extract     # Magic's extraction of the core, identical fingers folded, into build/extracted/
 make layout-png  # doc/lecbiquad_core_layout.png from the drawn core (KLayout)
 make crossings   # the crossing corners of crossings/, outside CI (see doc/design_notes.rst)
-make sweeps      # cutoff at every code, HD3, noise, power, step response and input common mode over codes at the three corners, outside CI, into doc/sweeps/ (38 minutes with three runs at a time)
+make sweeps      # cutoff at every code, HD3, noise, power, step response and input common mode over codes at the three corners, outside CI, into doc/sweeps/ (three runs at a time; the committed tables came from its commands run with seven at a time, in 14 minutes)
 make datasheet   # doc/datasheet.rst and its plots from build/signoff of make test and doc/sweeps/ (RUN="words")
 make test        # pytest, then signoff run on every configuration in signoff/
 ```
