@@ -226,7 +226,7 @@ CN2 was the neutraliser of Cgs2 (A to B). With the dummies it cost Q and fc more
 and without it the attenuation at 10 fc is at least 37.1 dB against the row's 34 dB, and the
 rejection at 4 fc of the ``tran`` rows 25.0 dB against 15 dB (release 3: 43.6 and 27.5 dB).
 
-.. table:: Fitted Q, ``signoff run signoff/lecbiquad.toml`` (commit 65bc968 with the fold of the next one), extracted
+.. table:: Fitted Q, ``signoff run signoff/lecbiquad.toml`` in the CI run of a283e0f, extracted
 
    ========= ===== ====== ====== ======= =======
    corner    range code 0 code 7 code 31 code 63
@@ -245,7 +245,7 @@ window keeps 0.010 at tt, code 63 of the low range. In the same run ``msb_step``
 1.25 LSB (3 sigma of 20 samples, slow_cold and fast_hot), ``monotonic`` no reversal in any of
 the 60 samples, and fc at code 63 of the high range at least 22.99 MHz (slow_cold).
 
-.. table:: Node totals (``caps``, probed at 20 times each code's cutoff) and fc against the law (``ac``), tt, extracted
+.. table:: Node totals (``caps``, probed at 20 times each code's cutoff) and fc against the law (``ac``), tt, extracted, commit e068ae4
 
    ===== =========== =========== ============== =========== =========== ==============
    code  A, low pF   B, low pF   fc / law, low  A, high pF  B, high pF  fc / law, high

@@ -149,7 +149,9 @@ row stays in ``signoff/pending``.
      - The project's row ``q_fit`` (Q fitted at the core's B nodes, codes 0, 7, 31 and 63 of both
        ranges, every corner, within 0.707 +- 0.03), judged in the same run as ``monotonic`` and
        ``msb_step``; the ``caps`` bench at codes 0, 31, 32 and 63 and the ``step`` bench at code
-       31 of the high range (design notes).
+       31 of the high range (design notes). Q 0.694 to 0.727 at every corner (0.699 to 0.851 at
+       tt before), ``msb_step`` 0.80 to 1.25 LSB, no reversal in 60 samples; step overshoot at
+       code 31 of the high range 4.3 to 4.7 % against 7.1 to 8.2 % (``make sweeps``).
    * - 16
      - blocker
      - A PMOS section b of Q 1.307 needs about 1.84 times the current and 37 mV more of VSG1 +

@@ -36,64 +36,71 @@ responses, HD3, noise and power against the code, start-up, input common mode, t
 agreement and the layout.
 
 Made by the whole `signoff run` of each configuration inside `.ci/run`, on a clean clone of
-commit e8d83a7 with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
+commit a283e0f with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
 samples at each corner). The core is the drawn one, extracted by Magic with capacitance only
-(its identical fingers folded, `make extract`), with the n-well junctions of its drawn wells
-hung in `spice/lecbiquad.spice` (Magic extracts no well junction); the DAC, replica and buffers
-are schematic (xschem netlists with junction areas). The sign-off's own table of this run says
-"met on the schematic" for these rows, since it takes the core's extraction from the project
-(`extracted` key) rather than making it; the netlist that it simulated is the extracted core.
-The worst value over the corners is given, with the place where it falls; for rows with two
-bounds, the least and the greatest. The model rows compare `lecbiquad/model.py`, on parameters
-from block runs at each corner, with the extracted filter. The verdicts of
-`signoff/lecbiquad.toml` and `signoff/lecbiquad_core.toml` were both SIGNOFF PASS.
+(its fingers folded by `layout/merge_fingers.py`, `make extract`), with the n-well junctions of
+its drawn wells hung in `spice/lecbiquad.spice` (Magic extracts no well junction); the DAC,
+replica and buffers are schematic (xschem netlists with junction areas). The sign-off's own
+table of this run says "met on the schematic" for these rows, since it takes the core's
+extraction from the project (`extracted` key) rather than making it; the netlist that it
+simulated is the extracted core. The worst value over the corners is given, with the place
+where it falls; for rows with two bounds, the least and the greatest. The model rows compare
+`lecbiquad/model.py`, on parameters from block runs at each corner, with the extracted filter.
+The verdict of `signoff/lecbiquad.toml` was SIGNOFF OPEN: every row of the second-order filter
+was met, and only the rows of the fourth-order cascade and the calibration, which are not built
+yet and stand in `signoff/pending`, failed. `signoff/lecbiquad_core.toml` gave SIGNOFF PASS.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| fc_low_code0 | at most 150 kHz | 54.6 kHz | fast_hot | met, extracted |
-| fc_low_code63 | at least 2 MHz | 2.25 MHz | slow_cold | met, extracted |
-| fc_high_code0 | at most 1.5 MHz | 567 kHz | fast_hot | met, extracted |
-| fc_high_code63 | at least 20 MHz | 22.4 MHz | slow_cold | met, extracted |
+| fc_low_code0 | at most 150 kHz | 46.9 kHz | fast_hot | met, extracted |
+| fc_low_code63 | at least 2 MHz | 2.17 MHz | slow_cold | met, extracted |
+| fc_high_code0 | at most 1.5 MHz | 483 kHz | fast_hot | met, extracted |
+| fc_high_code63 | at least 20 MHz | 23.0 MHz | slow_cold | met, extracted |
 | monotonic | 0 reversals of 126 | 0 in every sample | every sample | met, extracted core, DAC under mismatch |
-| msb_step | 0.5 to 1.5 LSB (3 sigma) | 0.841 to 1.258 LSB | slow_cold, both bounds | met, extracted core, DAC under mismatch |
+| msb_step | 0.5 to 1.5 LSB (3 sigma) | 0.803 to 1.252 LSB | slow_cold; fast_hot | met, extracted core, DAC under mismatch |
 | dc_gain | -3.0 to 0 dB | -1.02 to -0.65 dB | fast_hot, code 63, low range; tt, code 0, low range | met, extracted |
-| peaking | at most 1.0 dB | 0.45 dB | slow_cold, code 0, high range | met, extracted |
-| hd3 | at most -40 dBc | -61.4 dBc | fast_hot | met, extracted |
-| noise | at most 300 uVrms | 165 uVrms | fast_hot | met, extracted |
+| peaking | at most 1.0 dB | 0.003 dB | tt, code 63, low range | met, extracted |
+| hd3 | at most -40 dBc | -60.2 dBc | fast_hot | met, extracted |
+| noise | at most 300 uVrms | 169 uVrms | fast_hot | met, extracted |
 | power | at most 180 uW | 96.0 uW | tt | met, extracted |
 | saturation | at least 0 mV | 13.3 mV | slow_cold, code 63, high range | met, extracted |
-| function_pass_tt | -3.0 to 0 dB | -0.70 dB | tt | met, extracted |
-| function_reject_tt | at least 15 dB | 28.1 dB | tt | met, extracted |
-| function_pass | -3.0 to 0 dB | -0.84 to -0.70 dB | all three corners | met, extracted |
-| function_reject | at least 15 dB | 27.5 dB | fast_hot | met, extracted |
-| model_fc | at most 5 % | 0.358 % | fast_hot, code 0, low range | met, model against extracted |
-| drift (stretch) | within 15 % | 1.83 % | slow_cold, low range | met, extracted |
-| stopband_10fc (own row) | at least 34 dB | 43.6 dB | fast_hot, code 0, high range | met, extracted |
-| node_a_total (own row) | 0.75 to 1.25 pF | 0.848 to 0.984 pF | fast_hot, low range; slow_cold, high range | met, extracted |
-| node_b_total (own row) | 0.375 to 0.625 pF | 0.423 to 0.542 pF | fast_hot, low range; slow_cold, high range | met, extracted |
-| function_pass_low0 (own row) | -3.0 to 0 dB | -0.95 to -0.64 dB | all three corners | met, extracted |
-| function_reject_low0 (own row) | at least 15 dB | 27.4 dB | tt | met, extracted |
-| hd3_code0 (own row) | at most -40 dBc | -54.5 dBc | fast_hot, low range | met, extracted |
-| model_msb_step (own row) | 0.5 to 1.5 LSB | 0.995 to 1.002 LSB | slow_cold, fast_hot | met, model (nominal) |
-| core_fc_high_code63 (`lecbiquad_core.toml`) | at least 20 MHz | 22.3 MHz | slow_cold | met, extracted |
+| function_pass_tt | -3.0 to 0 dB | -0.71 dB | tt | met, extracted |
+| function_reject_tt | at least 15 dB | 25.5 dB | tt | met, extracted |
+| function_pass | -3.0 to 0 dB | -0.86 to -0.71 dB | fast_hot; tt | met, extracted |
+| function_reject | at least 15 dB | 25.0 dB | fast_hot | met, extracted |
+| function4_pass_tt, function4_reject_tt, function4_pass, function4_reject | locked | none | | open: the cascade is not built (`signoff/pending`) |
+| cal_function_tt, cal_function, logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | locked | none | | open: the calibration and its logic are not built (`signoff/pending`) |
+| model_fc | at most 5 % | 0.444 % | fast_hot | met, model against extracted |
+| drift (stretch) | within 15 % | 1.98 % | slow_cold, low range | met, extracted |
+| q_fit (own row) | 0.677 to 0.737 | 0.694 to 0.727 | fast_hot, code 0, high range; tt, code 63, low range | met, extracted |
+| stopband_10fc (own row) | at least 34 dB | 37.1 dB | tt, code 0, high range | met, extracted |
+| node_a_total (own row) | 0.75 to 1.25 pF | 0.881 to 1.005 pF | fast_hot, low range; slow_cold, low range | met, extracted |
+| node_b_total (own row) | 0.375 to 0.625 pF | 0.481 to 0.542 pF | fast_hot, high range; slow_cold, low range | met, extracted |
+| function_pass_low0 (own row) | -3.0 to 0 dB | -0.97 to -0.65 dB | fast_hot; tt | met, extracted |
+| function_reject_low0 (own row) | at least 15 dB | 26.2 dB | slow_cold | met, extracted |
+| hd3_code0 (own row) | at most -40 dBc | -54.7 dBc | fast_hot, low range | met, extracted |
+| model_msb_step (own row) | 0.5 to 1.5 LSB | 0.995 to 1.002 LSB | slow_cold; fast_hot | met, model (nominal) |
+| core_fc_high_code63 (`lecbiquad_core.toml`) | at least 20 MHz | 21.6 MHz | slow_cold | met, extracted |
 
-The drawn core is clean in the kit's DRC deck and matches its schematic in LVS
-(`signoff/lecbiquad_core.toml`); its area is 25,892 um2. As the sign-off notes, its DRC left
-out the density rules (not asked of this cell, which is a block of a larger chip) and the
-antenna rules. The planted faults were caught: the decimal slip in M1's length by
-fc_high_code63 (17.6 MHz at slow_cold), one unit missing from the DAC's MSB array by
-model_msb_step (-0.03 LSB), the M2 gate on its own side and the missing Via1 on the bit
-inverters' NMOS drains by LVS. The cutoff at tt, from the same run: 41.5 kHz and 2.43 MHz at codes 0 and 63
-of the low range, 450 kHz and 23.3 MHz on the high range.
+Q is held over the code by a complementary dummy on every M2 segment (`doc/design_notes.rst`,
+"Q over the code"); before them it spanned 0.699 to 0.851 at tt. The drawn core is clean in the
+kit's DRC deck and matches its schematic in LVS (`signoff/lecbiquad_core.toml`); its area is
+55,710 um2. As the sign-off notes, its DRC left out the density rules (not asked of this cell,
+which is a block of a larger chip) and the antenna rules. The planted faults were caught: the
+decimal slip in M1's length by fc_high_code63 (18.5 MHz at slow_cold), one unit missing from the
+DAC's MSB array by model_msb_step (0.025 LSB at tt), the M2 gate on its own side and the missing
+Via1 on the bit inverters' NMOS drains by LVS. The cutoff at tt, from the same run: 36.1 kHz and
+2.34 MHz at codes 0 and 63 of the low range, 390 kHz and 23.9 MHz on the high range.
 
 | configuration | time in that run |
 |---|---|
-| `signoff/lecbiquad.toml` | 1480 s (spec 1368 s, faults 112 s) |
-| `signoff/lecbiquad_core.toml` | 29 s (pex, lvs, drc, spec, faults) |
-| whole `.ci/run`, installs included | 1549 s |
+| `signoff/lecbiquad.toml` | 1486 s (spec 1377 s, faults 109 s) |
+| `signoff/lecbiquad_core.toml` | 50 s (pex 3 s, lvs 3 s, drc 9 s, spec 18 s, faults 17 s) |
+| whole `.ci/run`, installs included | 1572 s |
 
-Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints; in
-this run it was empty.
+Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints: in
+this run, the locked rows of the fourth-order cascade and the calibration, and the cascade, the
+calibration, its logic, its flow and its logic fault as parts.
 
 ## Commands
 
@@ -112,7 +119,7 @@ make test        # pytest, then signoff run on every configuration in signoff/
 
 `signoff` is a tool the project needs: it is the project's sign-off and judges every row of
 `signoff/lecbiquad.limits.toml` over the corners. Only a last line of SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that everything that failed is on the pending list.
+SIGNOFF OPEN means that everything that failed is on the pending list, and is not signed off.
 
 ## Layout of the project
 
