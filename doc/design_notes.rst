@@ -642,29 +642,36 @@ hot. The crossings pair each process with the other ends, and turn the passives 
 transistors. ``make crossings`` runs ``signoff run crossings/lecbiquad_crossings.toml`` outside
 CI: the ``ac`` bench at codes 0 and 63 of both ranges at each crossing, and the ``sat`` bench at
 ss with bcs passives, 1.08 V, 0 C (the specification's saturation corner with its passives
-turned). The core is the extracted one, the DAC, replica and buffers schematic. Its verdict was
-SIGNOFF PASS, every row met, in 23 s (run of the commit that added this table):
+turned). The core is the extracted one, the DAC, replica and buffers schematic. On the core of
+release 4, with its complementary dummies, its verdict was SIGNOFF PASS, every row met, in 21 s
+(``make crossings`` on commit cf9814a):
 
-.. table:: Crossings, extracted core
+.. table:: Crossings, extracted core of release 4
 
    ============== ========== ============ ========== ============ =========== ==========
    row            ss, 1.08 V ss, 1.32 V   ff, 1.08 V ff, 1.32 V   ss, bcs     ff, wcs
                   70 C       0 C          70 C       0 C          1.08 V 0 C  1.32 V 70 C
    ============== ========== ============ ========== ============ =========== ==========
-   fc_low_code0   43.2 kHz   43.3 kHz     49.3 kHz   40.6 kHz     45.1 kHz    47.4 kHz
-   fc_low_code63  2.50 MHz   2.54 MHz     2.34 MHz   2.38 MHz     2.57 MHz    2.27 MHz
-   fc_high_code0  459 kHz    466 kHz      535 kHz    445 kHz      461 kHz     536 kHz
-   fc_high_code63 23.7 MHz   24.3 MHz     22.6 MHz   23.0 MHz     23.3 MHz    22.9 MHz
+   fc_low_code0   37.3 kHz   37.5 kHz     42.7 kHz   35.3 kHz     38.6 kHz    41.6 kHz
+   fc_low_code63  2.41 MHz   2.45 MHz     2.25 MHz   2.29 MHz     2.47 MHz    2.19 MHz
+   fc_high_code0  400 kHz    406 kHz      462 kHz    384 kHz      398 kHz     468 kHz
+   fc_high_code63 24.3 MHz   25.0 MHz     23.0 MHz   23.5 MHz     23.7 MHz    23.4 MHz
    dc_gain, dB    -0.82 to   -0.68 to     -1.09 to   -0.68 to     -0.77 to    -1.02 to
-                  -0.73      -0.60        -0.88      -0.62        -0.68       -0.82
-   peaking, dB    0 to 0.41  0 to 0.43    0 to 0.34  0 to 0.40    0 to 0.44   0 to 0.34
+                  -0.73      -0.60        -0.88      -0.62        -0.68       -0.83
+   peaking, dB    0 to 0.004 0 to 0.005   0          0 to 0.002   0 to 0.007  0
    saturation, mV                                                 13.3 to 147
    ============== ========== ============ ========== ============ =========== ==========
 
 No block stopped working and no row was missed, so no crossing was added to the project's
 configuration. The least cutoff at code 63 of the high range falls at ff, 1.08 V, 70 C
-(22.6 MHz, 13 % above the row). The saturation margin is a DC figure, which the passives do
-not move: 13.3 mV at code 63 of the high range, as at slow_cold.
+(23.0 MHz, 15 % above the row), the least at code 63 of the low range at ff with wcs passives
+(2.19 MHz, 9 % above the row). The peaking of up to 0.44 dB that the core of release 3 showed
+here is gone with its Q. The saturation margin is a DC figure, which the passives do not move:
+13.3 mV at code 63 of the high range, as at slow_cold.
+
+The core of release 3 gave, in the same run (commit that added this table): fc_low_code0 40.6
+to 49.3 kHz, fc_low_code63 2.27 to 2.57 MHz, fc_high_code0 445 to 536 kHz, fc_high_code63 22.6
+to 24.3 MHz, peaking 0 to 0.44 dB, every row met.
 
 Design failures
 ---------------

@@ -168,13 +168,8 @@ proc stub_free {net x low high {pads {}}} {
     return 1
 }
 proc tap {band net x from} {
-    global bands stubs
     set y [bus_y $band $net]
-    set low [expr {min($from, $y) - 0.15}]
-    set high [expr {max($from, $y) + 0.15}]
-    if {![stub_free $net $x $low $high [list $y $from]]} {error "stub of $net at $x crosses another stub"}
-    lappend stubs [list $x $low $high $net [list $y $from]]
-    vwire m2 $x $low $high 0.2
+    stub $net $x $y $from
     via via2 m2 m3 $x $y 0.2 0.05
     add_tap $band $net $x
 }
@@ -553,14 +548,19 @@ proc side_places {specs pitch} {
     return [list $places $r]
 }
 
-# A Metal2 stub of net at x from y1 to y2 that lands on Metal1 at y2 through a Via1
-proc drop {net x y1 y2} {
+# A Metal2 stub of net at x from y1 to y2, kept clear of every other net's stub
+proc stub {net x y1 y2} {
     global stubs
     set low [expr {min($y1, $y2) - 0.15}]
     set high [expr {max($y1, $y2) + 0.15}]
     if {![stub_free $net $x $low $high [list $y1 $y2]]} {error "stub of $net at $x crosses another stub"}
     lappend stubs [list $x $low $high $net [list $y1 $y2]]
     vwire m2 $x $low $high 0.2
+}
+
+# A Metal2 stub of net at x from y1 to y2 that lands on Metal1 at y2 through a Via1
+proc drop {net x y1 y2} {
+    stub $net $x $y1 $y2
     via via1 m1 m2 $x $y2 0.2 0.05
 }
 
