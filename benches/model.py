@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """The model's parameters from block runs at the judged corner, and the model against the filter."""
+import concurrent.futures
+import functools
 import os
 import pathlib
 import re
@@ -20,6 +22,7 @@ JUDGED_CODES = (0, 63)
 NOISE_HZ = 100.0  # far below every cutoff, where flicker noise rules the output
 BANK_NODES = {0: ("alp", "aln", "blp", "bln"), 1: ("ahp", "ahn", "bhp", "bhn")}
 NOISE_BLOCKS = {"xcore": "core", "xbufp": "buffer", "xbufn": "buffer"}  # instances of the core deck
+WORKERS = 3  # processes that share the model's sweep; the decks, one thread each, run at most three at once
 
 
 # ---- DECKS ----
@@ -109,12 +112,11 @@ def alter_pins(code, bank, vdd):
     return lines + [f"alter vrange dc = {vdd * bank:g}"]
 
 
-def dac_steps(vdd):
+def dac_steps(vdd, bank):
     lines = []
-    for bank in (0, 1):
-        for code in range(64):
-            lines += alter_pins(code, bank, vdd)
-            lines += ["op", "let current = i(vsense)", f'echo "iout {bank} {code} $&current"']
+    for code in range(64):
+        lines += alter_pins(code, bank, vdd)
+        lines += ["op", "let current = i(vsense)", f'echo "iout {bank} {code} $&current"']
     return "\n".join(lines)
 
 
@@ -158,15 +160,25 @@ def header_text():
     return re.sub(r"(?im)^\.param\s+(code|range)\b.*$", "", header)
 
 
-def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?m)^Error|doAnalyses|simulation\(s\) aborted", log):
-        raise RuntimeError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
-    return log
+def run_decks(folder, decks):
+    """Runs each deck of {name: text} in its own ngspice, all at once, and returns {name: log}."""
+    runs = {}
+    for name, text in decks.items():
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        log = (folder / f"{name}.log").open("w")
+        runs[name] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, text=True), log)
+    logs, failed = {}, []
+    for name, (process, log) in runs.items():
+        process.wait()
+        log.close()
+        logs[name] = (folder / f"{name}.log").read_text()
+        if process.returncode != 0 or re.search(r"(?m)^Error|doAnalyses|simulation\(s\) aborted", logs[name]):
+            failed.append(name)
+    if failed:
+        raise RuntimeError(f"ngspice failed on {', '.join(failed)}, see {', '.join(str(folder / (name + '.log')) for name in failed)}")
+    return logs
 
 
 def echoed(log, tag, count, what):
@@ -183,12 +195,18 @@ def echoed(log, tag, count, what):
     return rows
 
 
-def dac_currents(folder, vdd, netlist, header):
-    text = DAC_DECK.format(header=header, netlist=netlist, vdd=vdd, pins=pin_sources(vdd), steps=dac_steps(vdd))
-    rows = echoed(run_deck(folder, "dac", text), "iout", 128, "DAC run")
+def dac_decks(vdd, netlist, header):
+    return {f"dac_r{bank}": DAC_DECK.format(header=header, netlist=netlist, vdd=vdd, pins=pin_sources(vdd),
+                                            steps=dac_steps(vdd, bank)) for bank in (0, 1)}
+
+
+def dac_currents(logs):
     currents = np.zeros((2, 64))
-    for bank, code, current in rows:
-        currents[int(bank), int(code)] = current
+    for bank in (0, 1):
+        for row_bank, code, current in echoed(logs[f"dac_r{bank}"], "iout", 64, f"DAC run, range {bank}"):
+            if int(row_bank) != bank:
+                raise RuntimeError(f"DAC run, range {bank}: a line of range {int(row_bank)}")
+            currents[bank, int(code)] = current
     return currents
 
 
@@ -214,12 +232,15 @@ def m0_size(bank):
     return match.group(1)
 
 
-def core_points(folder, bank, currents, vdd, netlist, header):
+def core_deck(bank, currents, vdd, netlist, header):
     a_p, a_n, b_p, b_n = BANK_NODES[bank]
-    text = CORE_DECK.format(header=header, netlist=netlist, root=ROOT, vdd=vdd, pins=pin_sources(vdd),
+    return CORE_DECK.format(header=header, netlist=netlist, root=ROOT, vdd=vdd, pins=pin_sources(vdd),
                             a_p=a_p, a_n=a_n, b_p=b_p, b_n=b_n, bias=("vbl", "vbh")[bank], m0_size=m0_size(bank),
                             steps=core_steps(bank, currents, vdd))
-    rows = echoed(run_deck(folder, f"core_r{bank}", text), "op", len(CORE_CODES), f"core run, range {bank}")
+
+
+def core_points(folder, bank, currents, vdd, log):
+    rows = echoed(log, "op", len(CORE_CODES), f"core run, range {bank}")
     points = []
     for code, core, buffer, v_a, v_b, v_in in rows:
         code = int(code)
@@ -232,14 +253,22 @@ def core_points(folder, bank, currents, vdd, netlist, header):
     return points
 
 
-def filter_cutoffs(folder, netlist, header):
-    text = FILTER_DECK.format(header=header, netlist=netlist, root=ROOT, steps=filter_steps())
-    run_deck(folder, "filter", text)
+def filter_deck(netlist, header):
+    return FILTER_DECK.format(header=header, netlist=netlist, root=ROOT, steps=filter_steps())
+
+
+def filter_cutoffs(folder):
     cutoffs = {}
     for bank in (0, 1):
         for code in FILTER_CODES:
             cutoffs[bank, code] = cutoff_hz(*transfer(folder, f"filter_r{bank}_c{code}.raw"))
     return cutoffs
+
+
+def sweep(corner):
+    """model.sweep(corner), its codes shared among WORKERS processes."""
+    with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
+        return {bank: list(pool.map(functools.partial(model.predict, corner, bank), range(64))) for bank in (0, 1)}
 
 
 def main():
@@ -249,11 +278,16 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
         header = header_text()
-        currents = dac_currents(folder, vdd, netlist, header)
+        # The DAC's two ranges and the whole filter first, then the core at the DAC's currents.
+        logs = run_decks(folder, {**dac_decks(vdd, netlist, header), "filter": filter_deck(netlist, header)})
+        currents = dac_currents(logs)
+        logs = run_decks(folder, {f"core_r{bank}": core_deck(bank, currents[bank], vdd, netlist, header)
+                                  for bank in (0, 1)})
         corner = model.Corner(temperature, vdd, currents,
-                              {bank: core_points(folder, bank, currents[bank], vdd, netlist, header) for bank in (0, 1)})
-        extracted = filter_cutoffs(folder, netlist, header)
-        table = model.sweep(corner)
+                              {bank: core_points(folder, bank, currents[bank], vdd, logs[f"core_r{bank}"])
+                               for bank in (0, 1)})
+        extracted = filter_cutoffs(folder)
+        table = sweep(corner)
     except Exception as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
