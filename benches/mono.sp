@@ -16,6 +16,12 @@ vinn inn cm dc 0 ac -0.5
 
 .control
 set num_threads=1
+* Every code's operating point is found by dynamic gmin stepping, after a direct attempt
+* that fails. Steps of 3 in place of ngspice's 10 take 13 to 29 % fewer iterations (samples
+* 1 at tt and fast_hot and 3 at slow_cold), with every cutoff within 6e-5 of the default's.
+* A code whose operating point comes out dead (DC gain below -6 dB, as when every stepping
+* fails and ngspice falls back on a transient) is run again with the default steps.
+option gminfactor=3
 * Only the four figure nodes are kept, and each code's plot is destroyed once written:
 * 128 plots of every node of the extracted core reached 3.5 GB a sample, and eight
 * samples at once ran the machine out of memory.
@@ -38,6 +44,13 @@ while bank < 2
     set fstart = "$&low"
     set fstop = "$&high"
     ac dec 50 $fstart $fstop
+    let dcgain = db((v(outp)[0] - v(outn)[0]) / (v(inp)[0] - v(inn)[0]))
+    if dcgain < -6
+      echo "mono: range $&bank code $&step came out at $&dcgain dB, run again with gminfactor = 10"
+      option gminfactor=10
+      ac dec 50 $fstart $fstop
+      option gminfactor=3
+    end
     set file = mono_r{$&bank}_c{$&step}.raw
     write $file v(outp) v(outn) v(inp) v(inn)
     destroy all
