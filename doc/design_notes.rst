@@ -673,6 +673,59 @@ The core of release 3 gave, in the same run (commit that added this table): fc_l
 to 49.3 kHz, fc_low_code63 2.27 to 2.57 MHz, fc_high_code0 445 to 536 kHz, fc_high_code63 22.6
 to 24.3 MHz, peaking 0 to 0.44 dB, every row met.
 
+Run time of CI
+--------------
+
+The CI run of ee0e524 on a clean clone took 1859 s, where that of a283e0f had taken 1572 s with
+the same benches and netlists (ee0e524 changed only the notes and one layout procedure, whose
+GDS came out the same): the machine is shared, and the same runs took 18 % longer. Its ``spec``
+check took 1623 s. Of its 11,900 core-seconds of runs, the 60 ``mono`` samples held 9,450 (tt
+133 s, slow_cold 219 s and fast_hot 121 s a sample), and they kept all eight cores until
+1232 s. The sign-off starts the runs in the order of the rows, so the ``tran`` runs of code 31
+of the high range, asked for by the function rows after ``monotonic``, started then and ran
+alone for 390 s. Each ``mono`` code needs its own operating point, which ngspice finds only by
+dynamic gmin stepping after a failed direct attempt: about 290 Newton iterations at tt and 600
+at slow_cold, with 88 % of the time in the devices' evaluation (``rusage``); eight codes took
+8.85 s at 50 AC points a decade and 8.73 s at 2, so the AC points cost next to nothing. What was
+tried, on the decks of that run:
+
+- The direct attempt skipped (``option noopiter``): 15,322 iterations over 24 codes of sample 3
+  at slow_cold against 14,602 with it, so no gain at the slowest corner, and code 56 of the low
+  range failed there as in the CI run of 6643081. Run again with the direct attempt, that code
+  gave the cutoff of the run without the option to the last digit.
+- KLU: 7 % faster alone at tt; slower with three runs at once at slow_cold (see the design
+  failures below).
+- ``rshunt`` of 1e12 and 1e14 Ohm, and node sets from a solved code: every other code still
+  went to gmin stepping.
+- The ``tran`` and ``hd3`` decks with their step held only inside the measured window, by a
+  pulse source with a breakpoint at every output step: ngspice restarts its integration at
+  first order at each breakpoint, and the reject figure at code 31 of the high range moved from
+  25.53 to 24.74 dB at tt, so the decks keep their fixed step over the whole run.
+- The tones of ``tran`` started two periods before the window instead of at the ramp: the
+  figures were the same to four digits and the run as long (269 against 273 s at tt), since the
+  step, not the signal, sets the count of points.
+- The factor of dynamic gmin stepping (``gminfactor``, 10 by default): 3 took 2002 iterations
+  against 2589 over eight codes at tt and 2636 against 4192 at slow_cold; 2 took 2138 and
+  2535; 1.5 took 2644 at tt, and 5 and 30 took more than the default at slow_cold. Over whole
+  samples (1 at tt and fast_hot, 3 at slow_cold), 3 took 13, 14 and 29 % fewer iterations and
+  120, 97 and 158 s against 134, 105 and 217 s, three runs at once; every cutoff was within
+  6e-5 of the default's, and msb_step within 0.001 LSB.
+
+What was kept: ``mono`` steps gmin by 3, and runs a code again with the default steps if its
+DC gain comes out below -6 dB, which is what the failed stepping of 6643081 left (forced on two
+codes, the rerun gave the default's cutoff to the last digit). The ``model`` bench runs its
+decks at once, the DAC's two ranges and the whole filter, then the core's two ranges, and
+shares the model's sweep among three processes: its figures at tt were the same to every
+printed digit, and it takes 71 s against 140 s. It is the longer of the two circuit faults (the
+missing DAC unit is caught by model_msb_step), and the ``faults`` check took 73 s against 147 s.
+The CI run of 42d44d9, with the model bench so and ``mono`` as before, took 2074 s on a slower
+day (``spec`` 1915 s, ``mono`` until 1486 s: 157, 281 and 129 s a sample).
+The CI run of f5662d6, with both, took 1449 s (``spec`` 1310 s, ``mono`` until 976 s, then the
+``tran`` runs of code 31 of the high range; ``faults`` 61 s). Every figure of the README's table
+came out as in the run of a283e0f but msb_step's greatest value, 1.253 against 1.252 LSB at
+fast_hot. The tail of ``tran`` after ``mono`` stays: on a day as slow as that of 42d44d9 the
+whole run would still come near 30 minutes.
+
 Design failures
 ---------------
 

@@ -36,7 +36,7 @@ responses, HD3, noise and power against the code, start-up, input common mode, t
 agreement and the layout.
 
 Made by the whole `signoff run` of each configuration inside `.ci/run`, on a clean clone of
-commit a283e0f with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
+commit f5662d6 with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
 samples at each corner). The core is the drawn one, extracted by Magic with capacitance only
 (its fingers folded by `layout/merge_fingers.py`, `make extract`), with the n-well junctions of
 its drawn wells hung in `spice/lecbiquad.spice` (Magic extracts no well junction); the DAC,
@@ -57,7 +57,7 @@ yet and stand in `signoff/pending`, failed. `signoff/lecbiquad_core.toml` gave S
 | fc_high_code0 | at most 1.5 MHz | 483 kHz | fast_hot | met, extracted |
 | fc_high_code63 | at least 20 MHz | 23.0 MHz | slow_cold | met, extracted |
 | monotonic | 0 reversals of 126 | 0 in every sample | every sample | met, extracted core, DAC under mismatch |
-| msb_step | 0.5 to 1.5 LSB (3 sigma) | 0.803 to 1.252 LSB | slow_cold; fast_hot | met, extracted core, DAC under mismatch |
+| msb_step | 0.5 to 1.5 LSB (3 sigma) | 0.803 to 1.253 LSB | slow_cold; fast_hot | met, extracted core, DAC under mismatch |
 | dc_gain | -3.0 to 0 dB | -1.02 to -0.65 dB | fast_hot, code 63, low range; tt, code 0, low range | met, extracted |
 | peaking | at most 1.0 dB | 0.003 dB | tt, code 63, low range | met, extracted |
 | hd3 | at most -40 dBc | -60.2 dBc | fast_hot | met, extracted |
@@ -94,9 +94,13 @@ Via1 on the bit inverters' NMOS drains by LVS. The cutoff at tt, from the same r
 
 | configuration | time in that run |
 |---|---|
-| `signoff/lecbiquad.toml` | 1486 s (spec 1377 s, faults 109 s) |
-| `signoff/lecbiquad_core.toml` | 50 s (pex 3 s, lvs 3 s, drc 9 s, spec 18 s, faults 17 s) |
-| whole `.ci/run`, installs included | 1572 s |
+| `signoff/lecbiquad.toml` | 1371 s (spec 1310 s, faults 61 s) |
+| `signoff/lecbiquad_core.toml` | 48 s (pex 3 s, lvs 3 s, drc 9 s, spec 18 s, faults 15 s) |
+| whole `.ci/run`, installs included | 1449 s |
+
+The machine is shared, and the same runs have taken up to a third longer from one day to the
+next: the CI runs of ee0e524 and 42d44d9, with `mono` before its gmin steps were shortened,
+took 1859 and 2074 s (`doc/design_notes.rst`, "Run time of CI").
 
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints: in
 this run, the locked rows of the fourth-order cascade and the calibration, and the cascade, the
