@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The model's parameters from block runs at the judged corner, and the model against the filter."""
 import concurrent.futures
-import functools
 import os
 import pathlib
 import re
@@ -265,12 +264,6 @@ def filter_cutoffs(folder):
     return cutoffs
 
 
-def sweep(corner):
-    """model.sweep(corner), its codes shared among WORKERS processes."""
-    with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
-        return {bank: list(pool.map(functools.partial(model.predict, corner, bank), range(64))) for bank in (0, 1)}
-
-
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -287,7 +280,8 @@ def main():
                               {bank: core_points(folder, bank, currents[bank], vdd, logs[f"core_r{bank}"])
                                for bank in (0, 1)})
         extracted = filter_cutoffs(folder)
-        table = sweep(corner)
+        with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
+            table = model.sweep(corner, mapper=pool.map)
     except Exception as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

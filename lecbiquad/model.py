@@ -24,6 +24,7 @@ follower and sink, times a factor of its own. Flicker noise is K / f in M2's dra
 in the current into each buffer's output.
 """
 import dataclasses
+import functools
 import math
 
 import numpy as np
@@ -408,10 +409,12 @@ def predict(corner, bank, code, distortion=True):
     }
 
 
-def sweep(corner, distortion_codes=None):
-    """Every code of both ranges; HD3 only at distortion_codes (all codes when None)."""
-    return {bank: [predict(corner, bank, code, distortion_codes is None or code in distortion_codes)
-                   for code in range(64)] for bank in (0, 1)}
+def sweep(corner, distortion_codes=None, mapper=map):
+    """Every code of both ranges; HD3 only at distortion_codes (all codes when None). mapper
+    applies predict to the codes, as map does, or a pool's map to share them among processes."""
+    codes = range(64)
+    distortion = [distortion_codes is None or code in distortion_codes for code in codes]
+    return {bank: list(mapper(functools.partial(predict, corner, bank), codes, distortion)) for bank in (0, 1)}
 
 
 COLUMNS = ("range", "code", "iout_a", "id_a", "gm1_s", "gm2_s", "c1_f", "c2_f", "f0_hz", "q", "fc_hz",
