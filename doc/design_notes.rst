@@ -897,3 +897,17 @@ Design failures
   direct attempt the same sample converges at every code, so the option is gone. KLU was
   slower here (217 against 164 s a sample, three at a time at slow_cold).
 
+- CI went over 30 minutes: 1859 s on ee0e524 and 2074 s on 42d44d9, where a283e0f had taken
+  1572 s with the same benches. The cause was ``mono``'s operating points (dynamic gmin
+  stepping at every code, about 80 % of the work) on a slower day of the shared machine, with
+  the ``tran`` runs of code 31 of the high range left alone at the end for 390 s. Fix:
+  ``mono`` steps gmin by 3 and runs a dead code again with the default steps, and the
+  ``model`` bench runs its decks at once; CI of f5662d6 took 1449 s ("Run time of CI" above).
+- Holding the ``tran`` and ``hd3`` steps only inside the measured window, through a pulse
+  source with a breakpoint at every output step, moved the reject figure at code 31 of the
+  high range from 25.53 to 24.74 dB at tt and HD3 at code 0 of the low range from -77.2 to
+  -77.6 dBc. The cause is ngspice restarting its integration at first order at each
+  breakpoint. Fix: none was taken; the decks keep their fixed step over the whole run.
+- The ``model`` bench's first parallel form copied ``model.sweep``'s loop over the codes to
+  hand it to a process pool. ``model.sweep`` now takes the map to use, and the bench passes
+  the pool's (figures and table unchanged at tt).
