@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := lecbiquad_core lecbiquad_dac lecbiquad_replica lecbiquad_buffer
+CELLS := lecbiquad_core lecbiquad_dac lecbiquad_replica lecbiquad_buffer lecbiquad4_a lecbiquad4_b lecbiquad4_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 

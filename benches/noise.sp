@@ -2,17 +2,4 @@ lecbiquad noise: differential output noise from 10 Hz to fc
 .param vdd=1.2 code=63 range=1 ramp=1u
 .include ../spice/lecbiquad.spice
 .include common.sp
-
-vinp inp cm dc 0 ac 0.5
-vinn inn cm dc 0 ac -0.5
-
-.control
-set num_threads=1
-op
-ac dec 20 100 1e9
-write ac.raw v(outp) v(outn) v(inp) v(inn)
-noise v(outp, outn) vinp dec 20 10 1e9
-setplot noise1
-write noise.raw onoise_spectrum
-.endc
-.end
+.include noise_run.sp

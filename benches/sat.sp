@@ -21,8 +21,8 @@ let msb = 0
 let worst = 1
 let peak = 0
 op
-let high = v(range) > v(vdd) / 2
-let msb = v(codecopy) > 31.5
+let high = v(range) gt v(vdd) / 2
+let msb = v(codecopy) gt 31.5
 if high
   let vsg2 = v(xdut.bhp) - v(xdut.ahn)
   let drain = v(xdut.ahp)

@@ -103,6 +103,37 @@ def fit_biquad(freq, h, f_low, f_high):
     return w0 / (2 * math.pi), math.sqrt(a2) / a1, float(b0)
 
 
+def fit_pole_pairs(freq, h, f_low, f_high, pairs):
+    """f0 and Q of each of the given number of complex pole pairs, fitted to h from f_low to f_high
+    with a numerator of the same order by Levy's method, as fit_biquad. Pairs come lowest Q first."""
+    freq, h = checked_sweep(freq, h, "response")
+    order = 2 * pairs
+    if not freq[0] <= f_low < f_high <= freq[-1]:
+        raise MeasurementError(f"band {f_low:.6g} to {f_high:.6g} Hz does not lie within the sweep "
+                               f"{freq[0]:.6g} to {freq[-1]:.6g} Hz")
+    inside = (freq >= f_low) & (freq <= f_high)
+    if np.count_nonzero(inside) < 2 * FIT_POINTS:
+        raise MeasurementError(f"band {f_low:.6g} to {f_high:.6g} Hz holds fewer than {2 * FIT_POINTS} points")
+
+    # unknowns a1 .. a_order, then b0 .. b_order, in s normalised to the band's top
+    w_top = 2 * math.pi * f_high
+    s = 2j * math.pi * freq[inside] / w_top
+    h = h[inside]
+    powers = np.stack([s ** k for k in range(order + 1)], axis=1)
+    columns = np.concatenate([h[:, None] * powers[:, 1:], -powers], axis=1)
+    matrix = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([-h.real, -h.imag])
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    denominator = np.concatenate([[1.0], solution[:order]])
+    poles = np.roots(denominator[::-1]) * w_top
+    upper = poles[poles.imag > 0]
+    if len(upper) != pairs or np.any(poles.real >= 0):
+        raise MeasurementError(f"fitted denominator {np.array2string(denominator, precision=4)} (s in units of "
+                               f"{w_top:.4g} rad/s) has no {pairs} pairs of stable complex poles")
+    found = sorted((abs(pole) / (2 * math.pi), abs(pole) / (-2 * pole.real)) for pole in upper)
+    return sorted(found, key=lambda pair: pair[1])
+
+
 # ---- TONES BY FFT ----
 
 def coherent_window(time, signal, start=None):

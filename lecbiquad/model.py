@@ -22,13 +22,34 @@ of M0, M1 and M2 is their shot noise times one factor, since the kit's PMOS give
 2 q ID in weak inversion. The buffers' channel noise is the shot noise of their current in both
 follower and sink, times a factor of its own. Flicker noise is K / f in M2's drain current and
 in the current into each buffer's output.
+
+The fourth-order cascade (lecbiquad4) drives section b, the NMOS complement of the core, from
+section a's B nodes, and takes its outputs through PMOS followers on section b's B. Section b's
+half circuit, its input vi on section a's B of the same side:
+
+    M1  i1 = gm1 (vi - vA) - gds1 vA            from VDD into A
+    M2  i2 = -gm2 (vB + vA) + gds2 (vA - vB)     from A to B, its gate on the other side's A
+    M0  i0 = gds0 vB                             from B into VSS
+
+which gives the core's G again. With gm1 = k gm2, gds = 0 and no floating capacitance,
+w0^2 = gm1 gm2 / (C1 C2) and w0 / Q = (gm1 - gm2) / C1 + gm2 / C2, so at Q 1.307 a change of k
+moves Q about as much. Both sections invert, so the cascade keeps the sign and each output
+follows section b's B on its own side.
+
+Each section is taken as a three-port (input, A, B) whose admittance G + sC is read from its
+block run, the input row included: section b's row (Cgs1 against CN1, Cgd1 to VDD) loads
+section a's B, and section a's row carries the input pins' capacitance. The cascade's half
+circuit has the nodes (input pin, A and B of section a, A and B of section b), with the source
+resistor at the input pin and the buffer's input admittance at section b's B. The output is
+the buffer's A0 / (1 + s / wb) times section b's B. Its two pairs of poles are those of
+det(G + sC), the four of least magnitude; the source's real pole lies far above them.
 """
 import dataclasses
 import functools
 import math
 
 import numpy as np
-from scipy import integrate, optimize
+from scipy import integrate, linalg, optimize
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -428,3 +449,230 @@ def write_table(path, table, corner_name):
         for row in table[bank]:
             lines.append(corner_name + "," + ",".join(f"{row[column]:.6g}" for column in COLUMNS))
     path.write_text("\n".join(lines) + "\n")
+
+
+# ---- FOURTH-ORDER CASCADE ----
+
+PORTS = ("in", "a", "b")  # a section's three ports, in the order of its admittance's rows
+CASCADE_NODES = ("in", "a_a", "b_a", "a_b", "b_b")  # input pin, then A and B of sections a and b
+
+
+@dataclasses.dataclass
+class Section:
+    """One section's three-port admittance G + sC over its input, A and B, read at one frequency."""
+    frequency: float
+    conductance: np.ndarray  # 3 x 3
+    capacitance: np.ndarray  # 3 x 3
+
+    @classmethod
+    def from_runs(cls, responses, probe=-1):
+        """responses: half-circuit voltages at the input, A and B and the current into the input, for a
+        current into A, a current into B and the input driven, as {excitation: {port or "current": values}}."""
+        excitations = ("a", "b", "in")
+        voltages = np.array([[responses[name][port][probe] for name in excitations] for port in PORTS])
+        currents = np.array([[responses[name]["current"][probe] for name in excitations],
+                             [1.0, 0.0, 0.0], [0.0, 1.0, 0.0]])
+        admittance = currents @ np.linalg.inv(voltages)
+        frequency = responses["in"]["frequency"][probe]
+        return cls(frequency, admittance.real, admittance.imag / (2 * math.pi * frequency))
+
+    def devices(self):
+        """gm1, gm2 and gds2 from G, as CorePoint.devices reads them from the core's."""
+        g = self.conductance
+        return {"gm1": -g[1, 0], "gm2": (g[2, 1] - g[1, 2]) / 2, "gds2": -(g[1, 2] + g[2, 1]) / 2}
+
+
+@dataclasses.dataclass
+class Buffer:
+    """A follower as A0 / (1 + s / wb), with its input admittance G + sC."""
+    gain: float
+    pole_hz: float
+    input_conductance: float
+    input_capacitance: float
+
+    @classmethod
+    def from_run(cls, response, probe=-1):
+        """response: half-circuit voltages at the input and the output and the current into the input,
+        with the input driven, the first point far below the pole."""
+        transfer = response["out"] / response["in"]
+        gain = abs(transfer[0])
+        frequency = response["frequency"][probe]
+        admittance = response["current"][probe] / response["in"][probe]
+        return cls(gain, frequency / (gain / transfer[probe]).imag, admittance.real,
+                   admittance.imag / (2 * math.pi * frequency))
+
+    def __call__(self, frequency):
+        return self.gain / (1 + 1j * frequency / self.pole_hz)
+
+
+@dataclasses.dataclass
+class CascadePoint:
+    """The blocks of one range at one code and its IOUT, and the operating point they were read at."""
+    code: int
+    iout: float
+    section_a: Section
+    section_b: Section
+    buffer: Buffer
+    levels: dict = None  # node voltages of the operating point, V
+
+
+@dataclasses.dataclass
+class Corner4:
+    temperature: float
+    vdd: float
+    iout: np.ndarray  # DAC output current, [range][code], NaN where it was not read
+    points: dict  # CascadePoint list for each range
+
+
+@dataclasses.dataclass
+class Cascade:
+    """The cascade's half circuit at one code, with the source and the buffer."""
+    section_a: Section
+    section_b: Section
+    buffer: Buffer
+    source_ohms: float = SOURCE_OHMS  # 0 for an ideal source
+
+    def __post_init__(self):
+        for name in ("section_a", "section_b"):
+            section = getattr(self, name)
+            for part in ("conductance", "capacitance"):
+                value = np.asarray(getattr(section, part), dtype=float)
+                if value.shape != (3, 3) or not np.all(np.isfinite(value)):
+                    raise ValueError(f"{name}: {part} must be a finite 3 x 3 matrix, not {value!r}")
+                setattr(section, part, value)
+            for port in (1, 2):
+                if not section.capacitance[port, port] > 0:
+                    raise ValueError(f"{name}: node {PORTS[port].upper()} has a capacitance of "
+                                     f"{section.capacitance[port, port]:g} F")
+        buffer = self.buffer
+        values = (buffer.gain, buffer.pole_hz, buffer.input_conductance, buffer.input_capacitance)
+        if not all(math.isfinite(value) for value in values) or not (buffer.gain > 0 and buffer.pole_hz > 0):
+            raise ValueError(f"buffer: gain {buffer.gain:g} and pole {buffer.pole_hz:g} Hz must be finite and "
+                             "positive")
+        if not self.source_ohms >= 0:
+            raise ValueError(f"source of {self.source_ohms:g} Ohm")
+
+    def matrices(self):
+        """G and C over CASCADE_NODES: section a on the first three, section b from section a's B on."""
+        size = len(CASCADE_NODES)
+        conductance, capacitance = np.zeros((size, size)), np.zeros((size, size))
+        for first, section in ((0, self.section_a), (2, self.section_b)):
+            conductance[first:first + 3, first:first + 3] += section.conductance
+            capacitance[first:first + 3, first:first + 3] += section.capacitance
+        conductance[4, 4] += self.buffer.input_conductance
+        capacitance[4, 4] += self.buffer.input_capacitance
+        if self.source_ohms > 0:
+            conductance[0, 0] += 1 / self.source_ohms
+        return conductance, capacitance
+
+    def nodes(self, frequency):
+        """Node voltages of CASCADE_NODES for a source of 1 V; an ideal source holds the input pin."""
+        conductance, capacitance = self.matrices()
+        admittance = conductance + 2j * math.pi * frequency * capacitance
+        if self.source_ohms > 0:
+            drive = np.zeros(len(CASCADE_NODES))
+            drive[0] = 1 / self.source_ohms
+            return np.linalg.solve(admittance, drive)
+        return np.concatenate([[1.0], np.linalg.solve(admittance[1:, 1:], -admittance[1:, 0])])
+
+    def response(self, frequency):
+        """Differential output against the source's differential voltage."""
+        return np.array([self.buffer(f) * self.nodes(f)[4] for f in np.atleast_1d(frequency)])
+
+    def dc_gain_db(self):
+        return 20 * math.log10(abs(self.response(0.0)[0]))
+
+    def poles(self):
+        """The roots of det(G + sC) in rad/s, least magnitude first."""
+        conductance, capacitance = self.matrices()
+        if self.source_ohms == 0:
+            conductance, capacitance = conductance[1:, 1:], capacitance[1:, 1:]
+        roots = linalg.eigvals(conductance, -capacitance)
+        roots = roots[np.isfinite(roots)]
+        return roots[np.argsort(abs(roots))]
+
+    def pole_pairs(self):
+        """f0 and Q of the two pairs of poles, lowest Q first. Of the four poles of least magnitude the
+        complex ones pair with their conjugates and the real ones with each other."""
+        poles = self.poles()
+        if len(poles) < 4:
+            raise ValueError(f"det(G + sC) has {len(poles)} finite roots where four are expected")
+        lowest = poles[:4]
+        real = np.sort(lowest[abs(lowest.imag) <= 1e-9 * abs(lowest)].real)
+        pairs = [(abs(pole), -pole.real) for pole in lowest if pole.imag > 1e-9 * abs(pole)]
+        pairs += [(math.sqrt(real[k] * real[k + 1]), -(real[k] + real[k + 1]) / 2) for k in range(0, len(real) - 1, 2)]
+        if len(pairs) != 2 or any(damping <= 0 for _, damping in pairs):
+            raise ValueError(f"the poles {np.array2string(lowest, precision=4)} rad/s are not two stable pairs")
+        found = [(omega / (2 * math.pi), omega / (2 * damping)) for omega, damping in pairs]
+        return sorted(found, key=lambda pair: pair[1])
+
+    def cutoff_hz(self):
+        """-3 dB against DC."""
+        f0 = [pair[0] for pair in self.pole_pairs()]
+        level = abs(self.response(0.0)[0]) / math.sqrt(2)
+        grid = np.logspace(math.log10(min(f0) / 10), math.log10(max(f0) * 10), 801)
+        gain = np.abs(self.response(grid))
+        below = np.nonzero(gain < level)[0]
+        if not below.size or below[0] == 0:
+            raise ValueError("the response does not fall 3 dB within the grid around its poles")
+        k = below[0]
+        return optimize.brentq(lambda f: abs(self.response(f)[0]) - level, grid[k - 1], grid[k],
+                               xtol=1e-7 * grid[k])
+
+
+def cascade(corner, bank, code):
+    """The cascade at one code: the blocks' G in proportion to IOUT, interpolated in log current between
+    the points of the range, C linear in the code, and the buffer's gain in log current."""
+    points = sorted(corner.points[bank], key=lambda point: point.iout)
+    if not points:
+        raise ValueError(f"range {bank} has no block points")
+    for point in points:
+        if point.code == code:
+            return Cascade(copy_section(point.section_a), copy_section(point.section_b),
+                           dataclasses.replace(point.buffer))
+    if len(points) < 2:
+        raise ValueError(f"range {bank}: code {code} lies beyond the one block point")
+    iout = corner.iout[bank][code]
+    if not iout > 0:
+        raise ValueError(f"range {bank}: no IOUT at code {code}")
+    logs = [math.log(point.iout) for point in points]
+    codes = [point.code for point in points]
+
+    def scaled(values):
+        return iout * np.array([np.interp(math.log(iout), logs, [v / p.iout for v, p in zip(column, points)])
+                                for column in zip(*[np.ravel(value) for value in values])])
+
+    def linear(values):
+        order = np.argsort(codes)
+        flat = np.array([np.ravel(value) for value in values])[order]
+        return np.array([np.interp(code, np.array(codes)[order], column) for column in flat.T])
+
+    def section(name):
+        sections = [getattr(point, name) for point in points]
+        return Section(math.nan, scaled([s.conductance for s in sections]).reshape(3, 3),
+                       linear([s.capacitance for s in sections]).reshape(3, 3))
+
+    buffers = [point.buffer for point in points]
+    buffer = Buffer(float(np.interp(math.log(iout), logs, [b.gain for b in buffers])),
+                    float(scaled([b.pole_hz for b in buffers])[0]),
+                    float(scaled([b.input_conductance for b in buffers])[0]),
+                    float(linear([b.input_capacitance for b in buffers])[0]))
+    return Cascade(section("section_a"), section("section_b"), buffer)
+
+
+def copy_section(section):
+    return Section(section.frequency, np.array(section.conductance, dtype=float),
+                   np.array(section.capacitance, dtype=float))
+
+
+def predict4(corner, bank, code):
+    filter_ = cascade(corner, bank, code)
+    (f0_a, q_a), (f0_b, q_b) = filter_.pole_pairs()
+    devices = {name: getattr(filter_, name).devices() for name in ("section_a", "section_b")}
+    return {
+        "range": bank, "code": code, "iout_a": corner.iout[bank][code], "fc_hz": filter_.cutoff_hz(),
+        "dc_gain_db": filter_.dc_gain_db(), "f0_a_hz": f0_a, "q_a": q_a, "f0_b_hz": f0_b, "q_b": q_b,
+        "k_a": devices["section_a"]["gm1"] / devices["section_a"]["gm2"],
+        "k_b": devices["section_b"]["gm1"] / devices["section_b"]["gm2"],
+        "buffer_gain": filter_.buffer.gain, "buffer_pole_hz": filter_.buffer.pole_hz,
+    }

@@ -8,7 +8,8 @@ import sys
 
 import numpy as np
 
-from .measure import (MeasurementError, attenuation_db, cutoff_hz, dc_gain_db, fit_biquad, hd3_dbc,
+from .measure import (MeasurementError, attenuation_db, cutoff_hz, dc_gain_db, fit_biquad, fit_pole_pairs,
+                      hd3_dbc,
                       integrated_noise_vrms, peaking_db, tone_amplitudes)
 from .raw import RawFileError, read_noise_sources, read_raw
 
@@ -86,6 +87,30 @@ def bench_ac(folder):
         "atten10_db": attenuation_db(freq, h, 10 * fc),
         "q_fit": q,
         "f0_fit_hz": f0,
+    }
+
+
+def bench_ac4(folder):
+    raw = read_raw(folder / "ac4.raw")
+    freq = raw.scale
+    h = (raw["v(outp)"] - raw["v(outn)"]) / (raw["v(inp)"] - raw["v(inn)"])
+    fc = cutoff_hz(freq, h)
+
+    # The cascade's two pairs of poles, from its input pins to section b's active B nodes: section
+    # b loads section a through Cgs1, so neither section alone is a biquad. The pair of lower Q
+    # is section a's.
+    cascade = (raw["bp"] - raw["bn"]) / (raw["v(gp)"] - raw["v(gn)"])
+    (f0_a, q_a), (f0_b, q_b) = fit_pole_pairs(freq, cascade, Q_BAND[0] * fc, Q_BAND[1] * fc, 2)
+    return {
+        "fc_hz": fc,
+        "gain_db": dc_gain_db(freq, h),
+        "peak_db": peaking_db(freq, h),
+        "atten4_db": attenuation_db(freq, h, 4 * fc),
+        "q_a": q_a,
+        "q_b": q_b,
+        "f0_a_hz": f0_a,
+        "f0_b_hz": f0_b,
+        "f0_ratio_pct": 100 * (f0_b / f0_a - 1),
     }
 
 
@@ -176,6 +201,7 @@ def mono_figures(cutoffs, repeat):
 
 BENCHES = {
     "ac": bench_ac,
+    "ac4": bench_ac4,
     "hd3": bench_hd3,
     "tran": bench_tran,
     "noise": bench_noise,

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from conftest import biquad
-from lecbiquad.measure import (MeasurementError, attenuation_db, cutoff_hz, dc_gain_db, fit_biquad, hd3_dbc,
+from lecbiquad.measure import (MeasurementError, attenuation_db, cutoff_hz, dc_gain_db, fit_biquad, fit_pole_pairs,
+                               hd3_dbc,
                                integrated_noise_vrms, peaking_db, tone_amplitudes)
 
 SWEEP = np.geomspace(1e3, 1e9, 6 * 100 + 1)  # 100 points per decade
@@ -192,3 +193,20 @@ def test_noise_band_not_covered_raises(band):
     density = np.full(len(NOISE_SWEEP), 20e-9)
     with pytest.raises(MeasurementError):
         integrated_noise_vrms(NOISE_SWEEP, density, *band)
+
+
+def test_pole_pairs_of_a_fourth_order_butterworth():
+    freq = np.geomspace(1e3, 1e9, 121)
+    s = 1j * freq / 10e6
+    h = 1 / ((s ** 2 + s / 0.541 + 1) * (s ** 2 + s / 1.307 + 1)) * (1 + s / 20)
+    (f0_a, q_a), (f0_b, q_b) = fit_pole_pairs(freq, h, 1e6, 30e6, 2)
+    assert f0_a == pytest.approx(10e6, rel=1e-6) and f0_b == pytest.approx(10e6, rel=1e-6)
+    assert q_a == pytest.approx(0.541, rel=1e-6) and q_b == pytest.approx(1.307, rel=1e-6)
+
+
+def test_pole_pairs_of_real_poles_fail():
+    freq = np.geomspace(1e3, 1e9, 121)
+    s = 1j * freq / 10e6
+    h = 1 / ((1 + s) * (1 + s / 2) * (1 + s / 3) * (1 + s / 4))
+    with pytest.raises(MeasurementError):
+        fit_pole_pairs(freq, h, 1e6, 30e6, 2)

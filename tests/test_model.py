@@ -204,3 +204,101 @@ def test_noise_parameters_need_every_group(groups, message):
     point = noise_point(groups)
     with pytest.raises(ValueError, match=message):
         model.Corner(27.0, 1.2, np.full((2, 64), 1e-6), {0: [point], 1: [point]})
+
+
+# ---- CASCADE ----
+
+def ideal_section(c1, c2, gm=1e-6 / (1.35 * UT)):
+    """Over input, A and B: M1 and M2 at one gm, no gds, no floating capacitance."""
+    conductance = np.array([[0.0, 0.0, 0.0], [-gm, 0.0, -gm], [0.0, gm, gm]])
+    capacitance = np.diag([0.0, c1, c2])
+    return model.Section(math.nan, conductance, capacitance)
+
+
+def butterworth_cascade(w0=2 * math.pi * 1e6, gm=1e-6 / (1.35 * UT), source_ohms=0.0):
+    """Section a at Q 0.541 and section b at Q 1.307, both at w0: Q = sqrt(C2 / C1), w0 = gm / sqrt(C1 C2)."""
+    sections = []
+    for q in (1 / (2 * math.cos(math.pi / 8)), 1 / (2 * math.cos(3 * math.pi / 8))):
+        product = (gm / w0) ** 2
+        sections.append(ideal_section(math.sqrt(product) / q, math.sqrt(product) * q, gm))
+    return model.Cascade(*sections, model.Buffer(1.0, 1e15, 0.0, 0.0), source_ohms=source_ohms)
+
+
+def test_ideal_cascade_is_butterworth():
+    cascade = butterworth_cascade()
+    (f0_a, q_a), (f0_b, q_b) = cascade.pole_pairs()
+    assert f0_a == near(1e6, rel=1e-6)
+    assert f0_b == near(1e6, rel=1e-6)
+    assert q_a == near(0.5412, rel=1e-4)
+    assert q_b == near(1.3066, rel=1e-4)
+    assert cascade.cutoff_hz() == near(1e6)
+    assert cascade.dc_gain_db() == pytest.approx(0.0, abs=1e-6)
+    for f in (0.5e6, 2e6, 4e6):
+        assert abs(cascade.response(f)[0]) == near(1 / math.sqrt(1 + (f / 1e6) ** 8), rel=1e-6)
+
+
+def test_source_resistor_alone_leaves_the_ideal_cascade():
+    # with no input admittance no current flows in the source
+    assert butterworth_cascade(source_ohms=1e3).cutoff_hz() == near(1e6)
+
+
+def test_section_b_input_loads_section_a():
+    # section b's input capacitance adds to section a's C2 (2.47 pF here), which raises Q_a and
+    # lowers its f0
+    cascade = butterworth_cascade()
+    cascade.section_b.capacitance[0, 0] = 1e-12
+    (f0_a, q_a), _ = cascade.pole_pairs()
+    assert f0_a == near(1e6 / math.sqrt(1 + 1e-12 / 2.466e-12), rel=1e-3)
+    assert q_a == near(0.5412 * math.sqrt(1 + 1e-12 / 2.466e-12), rel=1e-3)
+
+
+def test_section_reads_back_its_three_port():
+    gm1, gm2 = 30e-6, 28e-6
+    conductance = np.array([[1e-9, 0.0, 0.0], [-gm1, gm1 - gm2 + 1e-6, -gm2 - 0.5e-6], [0.0, gm2 - 0.5e-6, gm2 + 1e-6]])
+    capacitance = np.array([[60e-15, -20e-15, 0.0], [-20e-15, 0.9e-12, -25e-15], [-3e-15, -25e-15, 0.5e-12]])
+    frequencies = np.array([1e4, 5e5, 1e6])
+    responses = {name: {"frequency": frequencies} for name in ("a", "b", "in")}
+    for name, drive in (("a", [0, 1, 0]), ("b", [0, 0, 1]), ("in", [1, 0, 0])):
+        for key in ("in", "a", "b", "current"):
+            responses[name][key] = np.zeros(3, dtype=complex)
+        for k, f in enumerate(frequencies):
+            admittance = conductance + 2j * math.pi * f * capacitance
+            # the input is held at its drive, A and B take the injected currents
+            voltages = np.zeros(3, dtype=complex)
+            voltages[0] = drive[0]
+            voltages[1:] = np.linalg.solve(admittance[1:, 1:], np.array(drive[1:]) - admittance[1:, 0] * drive[0])
+            responses[name]["in"][k], responses[name]["a"][k], responses[name]["b"][k] = voltages
+            responses[name]["current"][k] = admittance[0] @ voltages
+    section = model.Section.from_runs(responses)
+    assert np.allclose(section.conductance, conductance, rtol=1e-9, atol=1e-15)
+    assert np.allclose(section.capacitance, capacitance, rtol=1e-9, atol=1e-20)
+    assert section.devices()["gm1"] == near(gm1, rel=1e-9)
+    assert section.devices()["gm2"] == near(gm2, rel=1e-9)
+
+
+def test_cascade_refuses_a_negative_capacitance():
+    section = ideal_section(-1e-12, 1e-12)
+    with pytest.raises(ValueError, match="node A has a capacitance of -1e-12 F"):
+        model.Cascade(section, ideal_section(1e-12, 1e-12), model.Buffer(1.0, 1e15, 0.0, 0.0))
+
+
+def test_cascade_needs_every_block():
+    with pytest.raises(TypeError):
+        model.Cascade(ideal_section(1e-12, 1e-12), ideal_section(1e-12, 1e-12))
+
+
+def test_cascade_between_points():
+    # G in proportion to IOUT and C linear in the code: a code between the points keeps Q and
+    # moves f0 with IOUT
+    iout = np.tile(1e-8 * np.arange(1, 65), (2, 1))
+    points = []
+    for code in (0, 63):
+        cascade = butterworth_cascade(w0=2 * math.pi * 1e4 * (code + 1), gm=iout[0][code] / (1.35 * UT))
+        points.append(model.CascadePoint(code, iout[0][code], cascade.section_a, cascade.section_b, cascade.buffer))
+    corner = model.Corner4(27.0, 1.2, iout, {0: points, 1: points})
+    assert model.cascade(corner, 0, 63).cutoff_hz() == near(1e4 * 64, rel=1e-3)
+    (f0_a, q_a), (f0_b, q_b) = model.cascade(corner, 0, 31).pole_pairs()
+    assert f0_a == near(32e4, rel=1e-6)
+    assert f0_b == near(32e4, rel=1e-6)
+    assert q_a == near(0.5412, rel=1e-3)
+    assert q_b == near(1.3066, rel=1e-3)

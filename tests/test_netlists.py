@@ -1,10 +1,12 @@
 import pathlib
 import re
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = ["lecbiquad_core", "lecbiquad_dac", "lecbiquad_replica", "lecbiquad_buffer"]
+CELLS = ["lecbiquad_core", "lecbiquad_dac", "lecbiquad_replica", "lecbiquad_buffer",
+         "lecbiquad4_a", "lecbiquad4_b", "lecbiquad4_buffer"]
 OWN = re.compile(r"^(lecbiquad\w*)$")
 
 
@@ -31,6 +33,23 @@ def microns(value):
         raise ValueError(f"unreadable size {value}")
     number = float(match[1])
     return number * scale[match[2]] if match[2] else number * 1e6
+
+
+def generators():
+    sys.path.insert(0, str(ROOT / "xschem"))
+    try:
+        import lecbiquad4_b
+        import lecbiquad_core
+    finally:
+        sys.path.pop(0)
+    return {**{cell: (lambda banks=banks: lecbiquad_core.schematic(banks)) for cell, banks in lecbiquad_core.CELLS.items()},
+            "lecbiquad4_b": lecbiquad4_b.schematic}
+
+
+@pytest.mark.parametrize("cell", ["lecbiquad_core", "lecbiquad4_a", "lecbiquad4_b"])
+def test_written_schematic_matches_its_generator(cell):
+    committed = (ROOT / "xschem" / f"{cell}.sch").read_text()
+    assert generators()[cell]() == committed, f"xschem/{cell}.sch differs from what its size table writes"
 
 
 @pytest.mark.parametrize("cell", CELLS)

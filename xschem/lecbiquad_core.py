@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Writes lecbiquad_core.sch, the biquad core, from the size table below."""
+"""Writes lecbiquad_core.sch, the biquad core, and lecbiquad4_a.sch, section a of the cascade, from
+the size tables below."""
 import pathlib
 
 # SIZES
 # Each entry: (w um, l um, ng, reason). Widths of M2 and the switches are per unit finger.
-BANKS = {
+CORE = {
     "H": {
         "range": "RANGE = 1",
         "clamp_gate": "RANGEB",
@@ -32,6 +33,27 @@ BANKS = {
         "c2": (9, "B total near 0.5 pF with wires, wells and dummies"),
         "cn1": (0, "Cgs1 is 1 % of the node"),
         "cn2": (0, "Cgs2 is 1 % of the node"),
+    },
+}
+# Section a of the fourth-order cascade (Q 0.541). B carries section b's input as well as its
+# own devices, so C1 = 3.4 C2 leaves A near 2.3 pF in bank H. Bank H runs 1.8 times the core's
+# current to keep w0, and its M1 takes that capacitance: 2.9 times the core's width, which
+# keeps VSG1 + VSG2 at the core's. Bank L does the same.
+SECTION_A = {
+    "H": {
+        **CORE["H"],
+        "m0": (365, 0.5, 37, "1.8 x the core's M0: w0 of the core at C1 = 3.4 C2"),
+        "m1": (1100, 0.18, 110, "2.9 x the core's M1: VSG1 + VSG2 below the core's at 1.8 x the current"),
+        "c1": (19, "A near 2.5 pF for Q 0.541"),
+        "c2": (0, "B carries its devices and section b's inputs"),
+        "cn1": (12, "cancels half of Cgs1, bottom plate on the opposite input"),
+    },
+    "L": {
+        **CORE["L"],
+        "m0": (28.5, 0.5, 3, "1.4 x the core's M0: w0 of the core"),
+        "m1": (190, 0.18, 19, "3.2 x the core's M1: VSG1 + VSG2 below the core's"),
+        "c1": (54, "A near 2.2 pF for Q 0.541"),
+        "c2": (7, "B near 0.46 pF with section b's inputs"),
     },
 }
 MIM_UNIT = (4.2, "26.5 fF, one unit for every MIM of the core")
@@ -86,8 +108,8 @@ def pmos_units(size, units):
     return (w * units, l, units)
 
 
-def draw_side(sheet, bank, side, x, y):
-    spec = BANKS[bank]
+def draw_side(sheet, banks, bank, side, x, y):
+    spec = banks[bank]
     other = "N" if side == "P" else "P"
     a, b, a_other = f"A{bank}{side}", f"B{bank}{side}", f"A{bank}{other}"
     into = f"IN{side}"
@@ -134,7 +156,7 @@ def draw_side(sheet, bank, side, x, y):
     sheet.mim(column, y + 450, f"CN2{bank}{side}", spec["cn2"][0], b, a, spec["cn2"][1] if first else "")
 
 
-def main():
+def schematic(banks):
     sheet = Sheet()
     sheet.text(-400, -420, "PORTS", 0.4)
     for number, (kind, net) in enumerate(PORTS):
@@ -142,11 +164,11 @@ def main():
     sheet.text(-400, 280, "A ports only carry the n-well estimate of the level above")
     sheet.text(-400, 310, f"Written by lecbiquad_core.py from its size table: edit the script, not this file")
 
-    for row, bank in enumerate(BANKS):
+    for row, bank in enumerate(banks):
         top = -300 + 1400 * row
-        sheet.text(100, top - 120, f"BANK {bank} ({BANKS[bank]['range']})", 0.4)
-        draw_side(sheet, bank, "P", 100, top)
-        draw_side(sheet, bank, "N", 100, top + 650)
+        sheet.text(100, top - 120, f"BANK {bank} ({banks[bank]['range']})", 0.4)
+        draw_side(sheet, banks, bank, "P", 100, top)
+        draw_side(sheet, banks, bank, "N", 100, top + 650)
     sheet.text(1900, -420, f"MIM unit {MIM_UNIT[0]:g} x {MIM_UNIT[0]:g} um: {MIM_UNIT[1]}")
 
     # BIT INVERTERS
@@ -168,15 +190,22 @@ def main():
         name = f"MCLAMP{bank}{side}" if node == "B" else f"MCLAMPA{bank}{side}"
         sheet.lines.append(f"C {{sg13g2_pr/sg13_hv_nmos.sym}} {x} {y_clamp} 0 0 "
                            f"{{name={name} l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}}")
-        sheet.label(x - 20, y_clamp, BANKS[bank]["clamp_gate"])
+        sheet.label(x - 20, y_clamp, banks[bank]["clamp_gate"])
         sheet.label(x + 20, y_clamp - 30, f"{node}{bank}{side}")
         sheet.label(x + 20, y_clamp, "VSS")
         sheet.label(x + 20, y_clamp + 30, "VSS")
     sheet.text(x + 40, y + 270, "thick oxide: 2 pA off at fast_hot against 0.2 nA thin, beside 6 nA of code 0")
     sheet.text(x + 40, y + 870, "A clamps: the idle bank's A nodes would float on leakage alone")
 
-    path = pathlib.Path(__file__).with_suffix(".sch")
-    path.write_text("\n".join(sheet.lines) + "\n")
+    return "\n".join(sheet.lines) + "\n"
+
+
+CELLS = {"lecbiquad_core": CORE, "lecbiquad4_a": SECTION_A}
+
+
+def main():
+    for cell, banks in CELLS.items():
+        pathlib.Path(__file__).with_name(f"{cell}.sch").write_text(schematic(banks))
 
 
 if __name__ == "__main__":

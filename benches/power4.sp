@@ -1,0 +1,5 @@
+lecbiquad4 power: supply power after a ramp and settling, no signal
+.param vdd=1.2 code=63 range=1 ramp=1u
+.include ../spice/lecbiquad4.spice
+.include common4.sp
+.include power_run.sp

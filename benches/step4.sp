@@ -1,0 +1,5 @@
+lecbiquad4 step: start-up from a supply ramp, then a 50 mV differential step
+.param vdd=1.2 code=31 range=1 ramp=1u
+.include ../spice/lecbiquad4.spice
+.include common4.sp
+.include step_run.sp
