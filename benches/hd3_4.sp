@@ -10,6 +10,9 @@ vinn inn cm dc 0 ac -0.5 sin(0 25m 1meg 0 0 180)
 
 .control
 set num_threads=1
+* Gmin steps of 3: at slow_cold, code 63 of the low range, the default steps of 10 found no
+* operating point for the tone's peaks, and ngspice went on from a dead circuit.
+option gminfactor=3
 op
 * The supply and the common mode hold their operating point from the start of the transient.
 let supply = v(vdd)

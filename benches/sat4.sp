@@ -11,6 +11,9 @@ vrangecopy rangecopy 0 {range}
 
 .control
 set num_threads=1
+* Gmin steps of 3: at slow_cold, code 63 of the low range, the default steps of 10 found no
+* operating point for the tone's peaks, and ngspice went on from a dead circuit.
+option gminfactor=3
 let high = 0
 let msb = 0
 let worst = 1

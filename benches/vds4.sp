@@ -12,6 +12,9 @@ btemp celsius 0 v = temper
 * its own drain. Loop values live in the constant plot, so that each op's new plot still sees them.
 .control
 set num_threads=1
+* Gmin steps of 3: at slow_cold, code 63 of the low range, the default steps of 10 found no
+* operating point for the tone's peaks, and ngspice went on from a dead circuit.
+option gminfactor=3
 let step = 0
 let least = 100
 let lowest = 10
