@@ -12,6 +12,17 @@ set num_threads=1
 let high = 0
 op
 let high = v(rangecopy)
+
+* Branch currents of the active bank, side P, by device probes: the sections are schematic.
+if high > 0.5
+  let ia = abs(@n.xdut.xa.xm0hp.nsg13_lv_pmos[ids]) * 1e6
+  let ib = abs(@n.xdut.xb.xm0hp.nsg13_hv_nmos[ids]) * 1e6
+else
+  let ia = abs(@n.xdut.xa.xm0lp.nsg13_lv_pmos[ids]) * 1e6
+  let ib = abs(@n.xdut.xb.xm0lp.nsg13_hv_nmos[ids]) * 1e6
+end
+echo "ia_ua = $&ia"
+echo "ib_ua = $&ib"
 ac dec 20 100 1e9
 
 * B nodes of the active bank of each section, for their own Q and w0

@@ -673,6 +673,197 @@ The core of release 3 gave, in the same run (commit that added this table): fc_l
 to 49.3 kHz, fc_low_code63 2.27 to 2.57 MHz, fc_high_code0 445 to 536 kHz, fc_high_code63 22.6
 to 24.3 MHz, peaking 0 to 0.44 dB, every row met.
 
+Fourth-order cascade
+--------------------
+
+``lecbiquad4`` (``spice/lecbiquad4.spice``) is a fourth-order Butterworth filter of two biquad
+sections on the second-order filter's DAC and replica, tuned by the same code and range. Section
+a (``lecbiquad4_a``, Q 0.541) is the core's cell written from a second size table of
+``xschem/lecbiquad_core.py``. Section b (``lecbiquad4_b``, Q 1.307, written by
+``xschem/lecbiquad4_b.py``) is its NMOS complement. It takes section a's B nodes on its M1 gates
+and shifts the signal down by VGS1 + VGS2, so its headroom comes from VDD and no level shifter
+is needed. PMOS followers (``lecbiquad4_buffer``) bring the output back up. Both sections invert,
+so OUTP follows section b's B node on side P. Every cell is schematic in this release, with
+junction areas from the kit's subcircuits, section b's isolboxes as drawn estimates, and the
+wire and n-well estimates of ``spice/lecbiquad4.spice``.
+
+.. table:: Sizes of section a (per side), against the core
+
+   ============= ============================ ============================ ==========================================
+   device        bank H                       bank L                       reason
+   ============= ============================ ============================ ==========================================
+   M0            365 / 0.5 um, 37 fingers     28.5 / 0.5 um, 3 fingers     1.8 and 1.4 times the core's current
+   M1            1100 / 0.18 um, 110 fingers  190 / 0.18 um, 19 fingers    VSG1 + VSG2 no larger than the core's
+   M2, dummies   as the core                  as the core                  the core's segments and dummies
+   C1, C2        19, 0 units                  54, 7 units                  Q 0.541 against B's devices and section b
+   CN1, CN2      12, 0 units                  none                         about half of Cgs1
+   ============= ============================ ============================ ==========================================
+
+.. table:: Sizes of section b (per side)
+
+   ================== =========================== =========================== ==============================================
+   device             bank H                      bank L                      reason
+   ================== =========================== =========================== ==============================================
+   M1 unit            0.295 / 0.5 um (lv NMOS)    0.15 / 1.5 um               64 units, at M2's current per square
+   M2 unit            0.59 / 1.0 um (lv NMOS)     0.3 / 3.0 um                VDS2 = VGS2 of at least 4 UT at fast_hot
+   M1 supply switch   0.3 / 0.45 um per unit, hv  as bank H                   thick oxide, see below
+   M2 switch, dummy   0.15 / 0.13 um per unit     as bank H                   under 1 mV, least size
+   M0 sink (hv)       20 / 2 um                   30 / 2 um                   2.2 and 2.5 times its NMOS diode
+   sink bias          copy of a quarter of        copy of section a's M0      the sinks follow section a's current
+                      section a's M0, hv diode    into an hv diode 12 / 2 um
+                      9 / 2 um
+   C1, C2, CN1        2, 29, 2 units              45, 114, 1 units            Q 1.307 with the interaction (below)
+   ================== =========================== =========================== ==============================================
+
+Section a needs C1 = 3.4 C2, and its B carries its own devices, wells and wires, and section
+b's M1 gates and their neutraliser: 0.61 pF in bank H (half circuit, read by the ``model4``
+bench, table below). A then needs 2.1 pF or more, and at the core's current w0 would be near
+0.6 of the core's (finding 18). Section a runs 1.8 times the core's current in bank H and 1.4 times in bank L.
+M1 takes the extra capacitance at A, 2.9 and 3.2 times the core's width, which keeps
+VSG1 + VSG2 at the core's, since in weak inversion the sum hangs on W1 W2 / ID^2. The least
+saturation margin (``sat4``, slow_cold) is that of section a's M0 at code 63 of the high range,
+as in the core.
+
+Section b's M1 is segmented like M2. With gm1 = k gm2 the section gives w0^2 = gm1 gm2 / (C1 C2)
+and w0 / Q = (gm1 - gm2) / C1 + gm2 / C2, so at Q 1.307 each 1 % of k moves Q by 1.2 %, and no
+C2 / C1 reaches Q 1.307 once k passes 1.17. The plan's whole M1, wide and at a low current per
+square against M2 near 1 uA per square, gives k well above 1, and it changes with the code,
+since M1 would carry 64:1 of density while M2 holds its own. With every supply switch of M1
+closed (a whole M1 of 64 units) the fitted Q of section b fell from 1.30 to 1.20 at code 31 and
+to 1.10 at code 0 of the high range (``ac4``, tt, schematic, sizing runs before 730147c). So M1
+and M2 are both segmented, and run at one current per square at every code. M1's drain switch
+closes to VDD and a supply switch's drop comes out of M1's VDS, near 0.5 V.
+
+Headroom binds at fast_hot, code 0 of the low range, where section a's B sits near 0.37 V: B_n
+= B_a - VGS1 - VGS2 must leave the sink 4 UT, and VDS2 = VGS2 must be 4 UT itself. The kit's lv
+NMOS needs less VGS at long L (0.11 V at 200 nA per square and L = 4 um against 0.19 V at
+0.5 um, fast_hot, VDS = VGS) and its VGS falls under VDS (0.12 V against 0.14 V at L = 2 um,
+VDS = 0.8 V), so M1 is short or narrow and M2 long. In bank L a unit of least width is narrow
+enough to lose about 60 mV of threshold: M2 of 0.15 / 1.5 um held VDS2 at 2.7 UT and cost 3.5
+dB of DC gain at fast_hot, code 0. M2 of bank L is 0.3 / 3 um at the density of M1 (0.15 /
+1.5 um), which keeps k near 1 while M2's threshold rises; bank L then needs 2.5 times the
+natural current for that density and carries its C1 and C2 in MIM. ``vds4`` holds VDS2 at 4.0
+UT or more over all 64 codes of both ranges at fast_hot.
+
+Section b's sinks do not hang on the replica's IOUT diode as planned. Section a's M0 copies
+IOUT with an error of up to +37 % at code 0, fast_hot (replica block bench), and section b's hv
+sinks copy it within a few percent, so the two sections' w0 parted by up to 18 % at code 0. Each
+bank's sinks now take their gate from an hv NMOS diode fed by a PMOS copy of section a's M0 on
+the same VB line, and carry the same error.
+
+The two sections interact: section b's Cgs1 ties section a's B to section b's A. With M1 of
+section b at L = 1 um and no neutraliser, the cascade's pole pairs came out at 9.0 MHz, Q 0.58
+and 16.8 MHz, Q 2.17 where the sections alone were sized for 13 MHz (``ac4``, tt, code 31 of
+the high range, sizing runs). M1 of bank H went to L = 0.5 um, a quarter of the gate area, and
+CN1 from each side's A to the other side's input cancels the rest, as in the core. The rows
+``q4_a`` and ``q4_b`` therefore read the cascade's two pole pairs, fitted from its input pins to
+section b's B nodes (``fit_pole_pairs``, 0.1 to 3 fc), and the sizes were set on them at tt,
+code 31 of each range, by Newton steps on C1 of section a, both sections' currents and C2 of
+section b.
+
+Thin-oxide PMOS supply switches of 0.15 / 0.13 um leaked about 12 nA at fast_hot into A through
+the open segments of M1, against the 14 nA of the branch at code 0 of the low range. M1's base
+unit turned off, A rose above its gate, and the fitted Q of section b read 1.0 (``ac4``, sizing
+runs). The supply switches, the idle clamps and the sink gates' pull-downs are thick-oxide
+devices now, which leak a few pA.
+
+Section b's Q moves with the corner, from 1.185 at fast_hot to 1.521 at slow_cold, against 1.270
+to 1.343 at tt, while section a's stays within 0.524 to 0.545 (CI run of 66315a5). Three attempts at code 31 of the
+high range (``ac4`` at slow_cold and fast_hot, schematic, sizing runs before 730147c):
+
+.. table:: Section b's Q at slow_cold and fast_hot, code 31 of the high range
+
+   ========================================================== ============ ============ ========
+   sizing                                                     slow_cold    fast_hot     spread
+   ========================================================== ============ ============ ========
+   M1 at L = 0.5 um, M2 at L = 1 um (kept)                    1.429        1.221        0.21
+   M1 and M2 both at L = 0.5 um                               1.416        1.265        0.15
+   M1 and M2 both at L = 1 um, CN1 of 4 units                 1.271        1.153        0.12
+   ========================================================== ============ ============ ========
+
+The spread is with the corner, not the code. Section a's PMOS stays in weak inversion, where
+section b's NMOS runs near IC 0.3. The ``model4`` bench reproduces it (its pole pairs within 0.003
+of the fitted Q): at code 63 of the high range, section b's half-circuit B over A moves from 2.12
+at fast_hot to 2.46 at slow_cold, which accounts for a third of the spread, while gm1 / gm2 stays
+within 1.6 % of 1. The rest comes with the conductances (M2's VDS2 is 4.4 UT at fast_hot and
+11 UT at slow_cold, and the sinks' VDS moves with it), which we have not separated further.
+Shorter devices narrowed the spread but raise VGS, which the headroom at fast_hot cannot give.
+The row ``q4_b`` stays in ``signoff/pending`` with its figures. The peaking row holds (0.43 dB at
+most) and so do the function and attenuation rows.
+
+The PMOS buffer holds one follower per bank (80 um and 8 um by 0.25 um) with its bulk on OUT,
+on three PMOS sources of 20 / 1 um that carry 9 x IOUT, mirrored from one such diode that three
+copies of the replica's hv diode feed with 3 x IOUT. Its block bench
+(``ngspice -b benches/blocks/buffer4.sp``, schematic) gave a gain of -0.06 to -0.20 dB and a pole
+of 4.1 to 5.8 fc over the corners, codes and input levels of 0.12 to 0.45 V. At L = 0.5 um the
+low range's pole was near 3 fc: the idle bank's follower has its gate at VDD and its bulk on
+OUT, so its gate oxide is in accumulation and loads OUT with its whole capacitance. The pair
+draws 87 uA at tt, code 63 of the high range.
+
+The ``tran4`` bench runs the locked function rows from a supply ramp like ``tran``, with
+trapezoidal steps of an eighth of the stopband period. At code 31 of the high range, tt, it gave
+-1.521 dB and 47.22 dB where gear steps of a sixteenth gave -1.521 and 47.09 dB in 590 s against
+320 s; gear at an eighth read 48.82 dB, since gear damps the stopband tone. ``hd3_4`` starts
+from the operating point with the supply held, not from a ramp, and measures eight periods after
+four: the tone's own start settles within a period.
+
+The sections at codes 0 and 63 of both ranges, at every corner:
+
+.. table:: Sections at codes 0 and 63, schematic (branch currents of side P: ``signoff sim signoff/lecbiquad.toml ac4 --corner C`` with the probes of
+   the next commit, same figures otherwise; half-circuit node totals: ``model4``; Q and w0: ``ac4``; both from the CI run
+   of 66315a5)
+
+   ========= ===== ==== ======= ====== ====== ====== ====== ====== ===== ===== =============
+   corner    range code I_a uA  I_b uA A_a pF B_a pF A_b pF B_b pF Q_a   Q_b   w0_b/w0_a-1 %
+   ========= ===== ==== ======= ====== ====== ====== ====== ====== ===== ===== =============
+   tt        low   0    0.0086  0.0214 1.8    0.424  1.73   3.48   0.539 1.300 +2.1
+   tt        low   63   0.533   1.32   1.79   0.426  1.65   3.38   0.536 1.335 +0.8
+   tt        high  0    0.109   0.0597 2.34   0.612  0.485  1.09   0.540 1.275 -2.1
+   tt        high  63   6.7     3.66   2.42   0.617  0.454  1.04   0.539 1.343 +1.5
+   slow_cold low   0    0.00746 0.0187 1.94   0.44   1.91   3.82   0.542 1.326 -0.3
+   slow_cold low   63   0.457   1.15   1.93   0.445  1.75   3.67   0.524 1.383 -4.3
+   slow_cold high  0    0.0944  0.0519 2.4    0.623  0.506  1.17   0.542 1.315 -7.5
+   slow_cold high  63   5.7     3.18   2.48   0.629  0.448  1.1    0.534 1.521 -1.5
+   fast_hot  low   0    0.0128  0.0319 1.67   0.409  1.6    3.18   0.541 1.187 +0.0
+   fast_hot  low   63   0.634   1.56   1.66   0.409  1.56   3.09   0.542 1.293 +3.9
+   fast_hot  high  0    0.161   0.0889 2.3    0.615  0.486  1.02   0.542 1.190 +0.5
+   fast_hot  high  63   7.96    4.33   2.36   0.607  0.458  0.97   0.538 1.244 +5.6
+   ========= ===== ==== ======= ====== ====== ====== ====== ====== ===== ===== =============
+
+.. table:: Levels at rest, mV (``model4``'s block runs at the DAC's IOUT, CI run of 66315a5, schematic)
+
+   ========= ===== ==== === === === ================= ===
+   corner    range code B_a A_b B_b VDS2 of section b OUT
+   ========= ===== ==== === === === ================= ===
+   tt        low   0    600 406 206 200 (7.7 UT)      446
+   tt        low   63   743 537 336 200 (7.7 UT)      724
+   tt        high  0    646 419 207 212 (8.2 UT)      447
+   tt        high  63   788 567 365 202 (7.8 UT)      752
+   slow_cold low   0    802 505 231 274 (11.7 UT)     549
+   slow_cold low   63   926 650 393 257 (10.9 UT)     841
+   slow_cold high  0    830 509 224 285 (12.1 UT)     542
+   slow_cold high  63   953 654 386 268 (11.4 UT)     832
+   fast_hot  low   0    365 276 151 125 (4.2 UT)      293
+   fast_hot  low   63   513 387 252 135 (4.6 UT)      566
+   fast_hot  high  0    435 306 167 139 (4.7 UT)      308
+   fast_hot  high  63   584 452 323 129 (4.4 UT)      637
+   ========= ===== ==== === === === ================= ===
+
+
+Section b's w0 follows section a's within 2.3 % at tt (codes 0, 7, 31 and 63) and parts by up to 7.5 % at slow_cold
+(code 0 of the high range) and 5.6 % at fast_hot (code 63), against the plan's 2 %: the NMOS's
+gm / ID moves with temperature where the PMOS's follows 1 / (n UT). No row holds it, and the
+cascade's fc, peaking and attenuation rows hold with it. VDS2 of section b is least at fast_hot,
+4.2 UT at rest at code 0 of the low range here and 4.03 UT over all 64 codes (``vds4``, code 1
+of the low range); B_n is at least 151 mV there.
+
+The step response at code 31 of the high range (``benches/step4.sp``, 50 mV differential step
+after the bias hold from a supply ramp, run by ``signoff sim`` from a copy of
+``signoff/lecbiquad.toml`` that lists it, schematic, commit 730147c): overshoot 11.6 % at tt, 13.6 % at slow_cold and 8.1 % at fast_hot, against
+10.8 % for a fourth-order Butterworth, settling within 1 % in 0.13 to 0.19 us, and the outputs'
+common mode within 1 mV of its level 27.0 to 27.7 us after the ramp, inside the 41 us hold of
+``source.sp``.
+
 Run time of CI
 --------------
 
@@ -725,6 +916,18 @@ The CI run of f5662d6, with both, took 1449 s (``spec`` 1310 s, ``mono`` until 9
 came out as in the run of a283e0f but msb_step's greatest value, 1.253 against 1.252 LSB at
 fast_hot. The tail of ``tran`` after ``mono`` stays: on a day as slow as that of 42d44d9 the
 whole run would still come near 30 minutes.
+
+The CI run of 66315a5, with the cascade, took 3009 s (``spec`` 2783 s, ``faults`` 116 s, and
+``lecbiquad_core.toml`` 66 s), on a slow day: a ``mono`` sample took 203 to 226 s at tt and 305
+to 338 s at slow_cold with eight runs at once, where two at once took 133 s at tt an hour later
+and the CI run of ee0e524 had taken 133 and 219 s. ``mono`` kept the eight cores until 1927 s.
+The cascade's runs took 2,500 core-seconds: ``tran4`` 1,482 (three runs, the one at fast_hot
+started at 2260 s and ended at 2775 s), ``ac4`` 311, ``vds4`` 306 (ended last, at 2846 s),
+``hd3_4`` 155, and ``noise4``, ``power4``, ``sat4`` and ``model4`` about 250. Every project row
+runs after the locked rows, so they share the tail of ``tran`` (ended 2607 s) and ``tran4``, and
+the cascade made the ``spec`` check about 220 s longer than ``hd3`` and ``tran`` alone would have.
+Nothing was moved out of CI: the time over 30 minutes is ``mono`` on the day, and the only
+movable parts, the cascade's own rows, come to about 220 s of it.
 
 Design failures
 ---------------
@@ -911,3 +1114,24 @@ Design failures
 - The ``model`` bench's first parallel form copied ``model.sweep``'s loop over the codes to
   hand it to a process pool. ``model.sweep`` now takes the map to use, and the bench passes
   the pool's (figures and table unchanged at tt).
+- ``sat`` decided its bank and its MSB segment with ``let high = v(range) > v(vdd) / 2`` and
+  ``let msb = v(codecopy) > 31.5``. In ngspice's control language ``>`` on a command line
+  redirects its output, so each line wrote a file named ``v(vdd)`` or ``31.5`` and set the
+  vector to the left operand. Both came out right by chance at codes 0 and 63, the only codes
+  that ``sat`` runs, and ``vds4`` read VDS2 of an open segment (0 UT) at every code but 0. Fix:
+  ``gt`` in ``sat``, ``sat4`` and ``vds4``; the figures of ``sat`` are the same.
+- Section b's supply switches were thin-oxide PMOS of 0.15 by 0.13 um. Open at fast_hot they
+  leaked about 12 nA into A through the open M1 segments, against the 14 nA of the branch at
+  code 0 of the low range, and section b's fitted Q read 1.0. Fix: thick-oxide switches of 0.3
+  by 0.45 um, and thick-oxide pull-downs on the sinks' gates.
+- ``hd3_4``, started from the operating point, first read -18.7 dBc: the supply's PWL from the
+  ramp starts at 0 V, so the transient began from a dead circuit although the operating point
+  was solved at VDD. Fix: the bench sets the supply and the common mode to their operating
+  levels from time 0 before the transient (-62.2 dBc at tt).
+- ``sat4`` at slow_cold, code 63 of the low range, found no operating point at the tone's peaks
+  with the default gmin steps and read every node near 0 V (-138 mV). Fix: gmin steps of 3, as
+  in ``mono``, in ``sat4``, ``vds4`` and ``hd3_4`` (35.99 mV there).
+- ``tran4`` with the second-order filter's step (gear, a sixteenth of the stopband period) took
+  590 s at tt and over 15 minutes in a first run beside five others, which in CI would run
+  after ``mono`` and set its length. Fix: trapezoidal steps of an eighth (320 s at tt, 318 s
+  at slow_cold, 372 s at fast_hot), checked against the gear run (see "Fourth-order cascade").

@@ -5,7 +5,8 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
 of the plan added the stopband case (9). After the first release the changed plan (segmented M2)
 was read again by hand calculation, which added findings 10 to 14. Before the fourth-order
 cascade and the calibration, the plan's new parts were read against the figures of releases 1
-to 3, which added findings 15 to 21. The figures in the last
+to 3, which added findings 15 to 21. The rows of findings 16 to 18 are on the schematic sections
+of the cascade. The figures in the last
 column are from the CI run named in the README's results, on the extracted core, unless
 another run is named. Each line gives the failing case,
 its severity, what was done and the test or run that covers it. Rows named here are in
@@ -156,19 +157,39 @@ row stays in ``signoff/pending``.
      - blocker
      - A PMOS section b of Q 1.307 needs about 1.84 times the current and 37 mV more of VSG1 +
        VSG2 than the 13 mV of margin at a 0.25 V input allows.
-     - The plan makes section b a complementary NMOS section that takes its headroom from VDD.
-     - Not built yet: the cascade ``lecbiquad4`` and its rows stand in ``signoff/pending``.
+     - Section b is the complementary NMOS section, bulk on source in isolboxes, which takes its
+       headroom from VDD. Its M1 is segmented like M2 so both run at one density (a whole M1
+       took Q from 1.30 to 1.10 at code 0); M2 is long, and in bank L wider than M1, for VDS2 of
+       4 UT at fast_hot; its sinks copy section a's M0, whose replica error reaches +37 %
+       (design notes, "Fourth-order cascade").
+     - ``saturation4`` (slow_cold, both sections, the buffers and the DAC unit), ``vds2_4``
+       (fast_hot, all 64 codes of both ranges), the cascade's fc rows ``fc4_*`` at every corner.
+       Schematic sections, CI run of 66315a5: saturation margin at least 8.7 mV (section a's M0,
+       code 63 of the high range, slow_cold); VDS2 at least 4.03 UT over every code at fast_hot;
+       fc at code 63 at least 23.7 MHz and 2.22 MHz (slow_cold).
    * - 17
      - major
      - A shifter into a PMOS section b sees 0.39 to 0.52 pF of input and puts its pole near fc.
-     - No shifter: section a drives section b's M1 gate, counted in section a's C2.
-     - Not built yet (``signoff/pending``).
+     - No shifter: section a drives section b's M1 gates, whose Cgs1 at L = 0.5 um is cancelled
+       across by CN1 and counted in section a's B. The two sections still interact, so their Q
+       and w0 are read as the cascade's two pole pairs.
+     - The node totals of both sections from the ``model4`` bench's block runs, and its model
+       against the whole cascade (``model4_fc``); ``power4``; the ``fc4_*`` rows.
+       Schematic sections, CI run of 66315a5: section a's B 0.41 to 0.63 pF (half circuit, both
+       ranges, every corner); the model within 0.56 % of the cascade's fc; power 141 uW at tt.
    * - 18
      - major
      - Section a of Q 0.541 is bounded by B's device capacitance, so its w0 is 0.8 to 1.0 of the
        core's, and unequal w0 peaks the response.
-     - Section a's current from its measured B total; the sections' w0 within 2 %.
-     - Not built yet (``signoff/pending``).
+     - Section a runs 1.8 times the core's current in bank H and 1.4 times in bank L, with M1
+       2.9 and 3.2 times as wide to keep VSG1 + VSG2, and A filled by M1; section b's current is
+       set from section a's by its sink copy.
+     - ``q4_a`` and ``q4_b`` (codes 0, 7, 31 and 63 of both ranges, every corner), ``peaking4``,
+       ``atten4``; the two pairs' f0 printed by ``ac4`` and ``model4``. Schematic sections, CI run
+       of 66315a5: section a's Q 0.524 to 0.545; section b's 1.185 to 1.521 (``q4_b`` stays in
+       ``signoff/pending``, three attempts in the design notes); w0 of section b against section
+       a within 2.3 % at tt, -7.5 to +5.6 % over the corners; peaking at most 0.43 dB;
+       attenuation at 4 fc at least 42.0 dB.
    * - 19
      - blocker
      - A 90-degree search on the buffered output finds w0 behind the buffer's pole, 12 to 18 %

@@ -407,3 +407,32 @@ def test_ngspice_ac_noise_tran(tmp_path):
 
     assert results["pass_db"] == pytest.approx(-10 * math.log10(1 + 0.1 ** 4), abs=0.05)
     assert results["reject_db"] == pytest.approx(10 * math.log10(1 + 4 ** 4), abs=0.05)
+
+
+# ---- AC OF THE CASCADE ----
+
+def write_ac4(path, freq, section_a, section_b, buffer=1.0):
+    half = np.full(len(freq), 0.5, dtype=complex)
+    a = section_a * 0.9 / 2
+    b = section_a * section_b * 0.9 / 2
+    vectors = {"frequency": freq, "v(outp)": b * buffer, "v(outn)": -b * buffer, "v(inp)": half, "v(inn)": -half,
+               "v(gp)": 0.9 * half, "v(gn)": -0.9 * half, "ap": -a, "an": a, "bp": b, "bn": -b}
+    write_raw(path, "AC Analysis", vectors, complex_values=True)
+
+
+def test_ac4_butterworth(capsys, monkeypatch, tmp_path):
+    section_a = biquad(SWEEP, 5e6, 0.541)
+    section_b = biquad(SWEEP, 5e6, 1.307)
+    write_ac4(tmp_path / "ac4.raw", SWEEP, section_a, section_b)
+    result = post(capsys, monkeypatch, tmp_path, "ac4")
+    assert result["q_a"] == pytest.approx(0.541, rel=1e-3)
+    assert result["q_b"] == pytest.approx(1.307, rel=1e-3)
+    assert result["f0_ratio_pct"] == pytest.approx(0.0, abs=0.1)
+    assert result["fc_hz"] == pytest.approx(5e6, rel=1e-3)
+    assert result["atten4_db"] == pytest.approx(10 * math.log10(1 + 4 ** 8), abs=0.05)
+
+
+def test_ac4_missing_section_vector(capsys, monkeypatch, tmp_path):
+    h = biquad(SWEEP, 1e6, 0.7)
+    write_ac(tmp_path / "ac4.raw", SWEEP, h)
+    assert_fails(capsys, monkeypatch, tmp_path, "ac4", r"ac4\.raw: no vector '[ab][pn]'")

@@ -33,7 +33,7 @@ BANKS = {
         "copy_share": (1, "as section a's M0"),
         "diode": (12, 2, 2, "thick oxide, as bank H's"),
         "m0": (30, 2, 4, "2.5 x the diode: w0 of section a"),
-        "m1": (0.15, 1.5, 1, "least width, 450 nA per square at code 63: its low threshold keeps VGS1 small"),
+        "m1": (0.15, 1.5, 1, "least width, 210 nA per square at code 63: its low threshold keeps VGS1 small"),
         "m2": (0.3, 3.0, 1, "M1's density; twice the width for a threshold that holds VDS2 at 4 UT, fast_hot"),
         "switch": (0.15, 0.13, 1, "least size"),
         "supply_switch": (0.3, 0.45, 1, "as bank H's"),

@@ -52,7 +52,7 @@ SECTION_A = {
         **CORE["L"],
         "m0": (28.5, 0.5, 3, "1.4 x the core's M0: w0 of the core"),
         "m1": (190, 0.18, 19, "3.2 x the core's M1: VSG1 + VSG2 below the core's"),
-        "c1": (54, "A near 2.2 pF for Q 0.541"),
+        "c1": (54, "A near 1.8 pF for Q 0.541"),
         "c2": (7, "B near 0.46 pF with section b's inputs"),
     },
 }

@@ -1,10 +1,13 @@
 # lecbiquad
 
-lecbiquad is a receive baseband low-pass filter for a zero-IF radio on IHP SG13G2 at 1.2 V. It is a
-fully differential second-order Butterworth filter built as a composite source-follower biquad of
-`sg13_lv_pmos` devices in weak inversion, each with its bulk on its source. A 6-bit current-steering
-DAC sets the cutoff on two ranges, 150 kHz to 2 MHz (RANGE = 0) and 1.5 MHz to 20 MHz (RANGE = 1),
-from a 1 uA PTAT reference, so the cutoff holds over temperature. The power target is 180 uW.
+lecbiquad is a receive baseband low-pass filter for a zero-IF radio on IHP SG13G2 at 1.2 V. It comes
+as two top levels on one bias: `lecbiquad`, a fully differential second-order Butterworth filter,
+and `lecbiquad4`, a fourth-order Butterworth cascade of two sections. Both are composite
+source-follower biquads in weak inversion, each device with its bulk on its source: the core and
+section a of `sg13_lv_pmos`, section b of the cascade its `sg13_lv_nmos` complement. A 6-bit
+current-steering DAC sets the cutoff on two ranges, 150 kHz to 2 MHz (RANGE = 0) and 1.5 MHz to
+20 MHz (RANGE = 1), from a 1 uA PTAT reference, so the cutoff holds over temperature. The power
+target is 180 uW.
 
 ```
  IREF (1 uA PTAT in)   D5..D0   RANGE
@@ -13,42 +16,44 @@ from a 1 uA PTAT reference, so the cutoff holds over temperature. The power targ
    | lecbiquad_dac                    |-------->| lecbiquad_replica |
    | IOUT = (code+1) Iu, Iu x10 on    |         | VBL / VBH         |
    | RANGE                            |         +--+----------------+
-   +----------------------------------+            |      IOUT (sink gates)
-                 D5..D0, RANGE |                   |           |
- INP, INN --> +----------------v-------------------v--+        |
-              | lecbiquad_core (drawn): bank L (1x),  |        |
-              | bank H (10x), M0 / M1 and M2 in       |        |
-              | segments of (code + 1) units, each    |        |
-              | with a complementary dummy that holds |        |
-              | Q, C1 at A, C2 at B                   |        |
-              +------------+--------------------------+        |
-                           | B nodes, taken crosswise          |
-              +------------v-----------------------------------v--+
-              | 2 x lecbiquad_buffer: NMOS followers in an isolbox, |--> OUTP, OUTN
-              | sink of 9 x IOUT                                    |
-              +-----------------------------------------------------+
+   +----------------------------------+            |  VBL, VBH;  IOUT (sink and source gates)
+                                                   |
+ lecbiquad (second order)                          |
+ INP, INN --> lecbiquad_core (drawn: banks L and H, segmented M2 with complementary dummies)
+              --> B, crosswise --> 2 x lecbiquad_buffer (NMOS followers, sink 9 x IOUT) --> OUTP, OUTN
+
+ lecbiquad4 (fourth order, schematic)
+ INP, INN --> lecbiquad4_a (PMOS, Q 0.541, the core's cell on its own sizes)
+              --> B_a --> lecbiquad4_b (NMOS, Q 1.307, M1 and M2 segmented, sinks copy section a's M0)
+              --> B_b --> 2 x lecbiquad4_buffer (PMOS followers, sources 9 x IOUT) --> OUTP, OUTN
 ```
+
+Both top levels have the pins of the table below; D5..D0, RANGE and the DAC and replica are the
+same cells in both.
 
 ## Results
 
 The datasheet is [`doc/datasheet.rst`](doc/datasheet.rst): cutoff at all 64 codes of each range,
 responses, HD3, noise and power against the code, start-up, input common mode, the model's
-agreement and the layout.
+agreement and the layout, for the second-order filter (from the CI run of f5662d6, whose figures
+for that filter are the same as below).
 
 Made by the whole `signoff run` of each configuration inside `.ci/run`, on a clean clone of
-commit f5662d6 with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
-samples at each corner). The core is the drawn one, extracted by Magic with capacitance only
-(its fingers folded by `layout/merge_fingers.py`, `make extract`), with the n-well junctions of
-its drawn wells hung in `spice/lecbiquad.spice` (Magic extracts no well junction); the DAC,
-replica and buffers are schematic (xschem netlists with junction areas). The sign-off's own
-table of this run says "met on the schematic" for these rows, since it takes the core's
-extraction from the project (`extracted` key) rather than making it; the netlist that it
-simulated is the extracted core. The worst value over the corners is given, with the place
-where it falls; for rows with two bounds, the least and the greatest. The model rows compare
-`lecbiquad/model.py`, on parameters from block runs at each corner, with the extracted filter.
-The verdict of `signoff/lecbiquad.toml` was SIGNOFF OPEN: every row of the second-order filter
-was met, and only the rows of the fourth-order cascade and the calibration, which are not built
-yet and stand in `signoff/pending`, failed. `signoff/lecbiquad_core.toml` gave SIGNOFF PASS.
+commit 66315a5 with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
+samples at each corner). In `lecbiquad` the core is the drawn one, extracted by Magic with
+capacitance only (its fingers folded by `layout/merge_fingers.py`, `make extract`), with the
+n-well junctions of its drawn wells hung in `spice/lecbiquad.spice` (Magic extracts no well
+junction); the DAC, replica and buffers are schematic (xschem netlists with junction areas).
+`lecbiquad4` is schematic throughout: both sections and its buffers, with the wire and n-well
+estimates of `spice/lecbiquad4.spice`. The sign-off's own table of this run says "met on the
+schematic" for every row, since it takes the core's extraction from the project (`extracted`
+key) rather than making it; the netlist that it simulated for `lecbiquad` is the extracted core.
+The worst value over the corners is given, with the place where it falls; for rows with two
+bounds, the least and the greatest. The model rows compare `lecbiquad/model.py`, on parameters
+from block runs at each corner, with the simulated filter. The verdict of
+`signoff/lecbiquad.toml` was SIGNOFF OPEN: every row of the second-order filter and every row of
+the cascade but one were met, and only `q4_b` and the rows of the calibration, which is not built
+yet, failed, all of them in `signoff/pending`. `signoff/lecbiquad_core.toml` gave SIGNOFF PASS.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -68,7 +73,10 @@ yet and stand in `signoff/pending`, failed. `signoff/lecbiquad_core.toml` gave S
 | function_reject_tt | at least 15 dB | 25.5 dB | tt | met, extracted |
 | function_pass | -3.0 to 0 dB | -0.86 to -0.71 dB | fast_hot; tt | met, extracted |
 | function_reject | at least 15 dB | 25.0 dB | fast_hot | met, extracted |
-| function4_pass_tt, function4_reject_tt, function4_pass, function4_reject | locked | none | | open: the cascade is not built (`signoff/pending`) |
+| function4_pass_tt | -3.0 to 0 dB | -1.52 dB | tt | met, cascade schematic |
+| function4_reject_tt | at least 36 dB | 47.2 dB | tt | met, cascade schematic |
+| function4_pass | -3.0 to 0 dB | -1.90 to -1.22 dB | fast_hot; slow_cold | met, cascade schematic |
+| function4_reject | at least 36 dB | 45.0 dB | fast_hot | met, cascade schematic |
 | cal_function_tt, cal_function, logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | locked | none | | open: the calibration and its logic are not built (`signoff/pending`) |
 | model_fc | at most 5 % | 0.444 % | fast_hot | met, model against extracted |
 | drift (stretch) | within 15 % | 1.98 % | slow_cold, low range | met, extracted |
@@ -80,6 +88,21 @@ yet and stand in `signoff/pending`, failed. `signoff/lecbiquad_core.toml` gave S
 | function_reject_low0 (own row) | at least 15 dB | 26.2 dB | slow_cold | met, extracted |
 | hd3_code0 (own row) | at most -40 dBc | -54.7 dBc | fast_hot, low range | met, extracted |
 | model_msb_step (own row) | 0.5 to 1.5 LSB | 0.995 to 1.002 LSB | slow_cold; fast_hot | met, model (nominal) |
+| fc4_low_code0 (own row) | at most 150 kHz | 48.4 kHz | fast_hot | met, cascade schematic |
+| fc4_low_code63 (own row) | at least 2 MHz | 2.22 MHz | slow_cold | met, cascade schematic |
+| fc4_high_code0 (own row) | at most 1.5 MHz | 483 kHz | fast_hot | met, cascade schematic |
+| fc4_high_code63 (own row) | at least 20 MHz | 23.7 MHz | slow_cold | met, cascade schematic |
+| dc_gain4 (own row) | -3.0 to 0 dB | -1.92 to -0.87 dB | fast_hot, code 63, high range; slow_cold, code 0, low range | met, cascade schematic |
+| peaking4 (own row) | at most 1.0 dB | 0.43 dB | slow_cold, code 63, high range | met, cascade schematic |
+| atten4 (own row) | at least 40 dB at 4 fc | 42.0 dB | fast_hot, code 0, high range | met, cascade schematic |
+| q4_a (own row) | 0.511 to 0.571 | 0.524 to 0.545 | slow_cold, code 63, low range; fast_hot, code 31, low range | met, cascade schematic |
+| q4_b (own row) | 1.277 to 1.337 | 1.185 to 1.521 | fast_hot, code 7, high range; slow_cold, code 63, high range | missed in 15 of 24 points, cascade schematic (`signoff/pending`) |
+| hd3_4 (own row) | at most -40 dBc | -43.7 dBc | fast_hot | met, cascade schematic |
+| noise4 (own row) | at most 300 uVrms | 199 uVrms | fast_hot | met, cascade schematic |
+| power4 (own row) | at most 180 uW | 141 uW | tt | met, cascade schematic |
+| saturation4 (own row) | at least 0 mV | 8.7 mV | slow_cold, code 63, high range | met, cascade schematic |
+| vds2_4 (own row) | at least 4 UT | 4.03 UT | fast_hot, low range (code 1) | met, cascade schematic |
+| model4_fc (own row) | at most 5 % | 0.559 % | slow_cold | met, model against the cascade |
 | core_fc_high_code63 (`lecbiquad_core.toml`) | at least 20 MHz | 21.6 MHz | slow_cold | met, extracted |
 
 Q is held over the code by a complementary dummy on every M2 segment (`doc/design_notes.rst`,
@@ -90,21 +113,32 @@ which is a block of a larger chip) and the antenna rules. The planted faults wer
 decimal slip in M1's length by fc_high_code63 (18.5 MHz at slow_cold), one unit missing from the
 DAC's MSB array by model_msb_step (0.025 LSB at tt), the M2 gate on its own side and the missing
 Via1 on the bit inverters' NMOS drains by LVS. The cutoff at tt, from the same run: 36.1 kHz and
-2.34 MHz at codes 0 and 63 of the low range, 390 kHz and 23.9 MHz on the high range.
+2.34 MHz at codes 0 and 63 of the low range, 390 kHz and 23.9 MHz on the high range; the
+cascade's 37.7 kHz, 2.40 MHz, 385 kHz and 24.3 MHz.
+
+The cascade's section b holds its Q at tt (1.270 to 1.343 over codes 0, 7, 31 and 63) but not over
+the corners: 1.19 at fast_hot to 1.52 at slow_cold, where section a holds 0.524 to 0.545. Three
+sizings are recorded in `doc/design_notes.rst` ("Fourth-order cascade"), with each section's node
+totals, branch current, Q and w0 at codes 0 and 63 of both ranges, section b's VDS2 and B level
+at every corner, and the step response at code 31 of the high range (overshoot 8.1 to 13.6 %
+against 10.8 % for a Butterworth).
 
 | configuration | time in that run |
 |---|---|
-| `signoff/lecbiquad.toml` | 1371 s (spec 1310 s, faults 61 s) |
-| `signoff/lecbiquad_core.toml` | 48 s (pex 3 s, lvs 3 s, drc 9 s, spec 18 s, faults 15 s) |
-| whole `.ci/run`, installs included | 1449 s |
+| `signoff/lecbiquad.toml` | 2899 s (spec 2783 s, faults 116 s) |
+| `signoff/lecbiquad_core.toml` | 66 s (pex 4 s, lvs 4 s, drc 12 s, spec 23 s, faults 23 s) |
+| whole `.ci/run`, installs included | 3009 s |
 
-The machine is shared, and the same runs have taken up to a third longer from one day to the
-next: the CI runs of ee0e524 and 42d44d9, with `mono` before its gmin steps were shortened,
-took 1859 and 2074 s (`doc/design_notes.rst`, "Run time of CI").
+This run is over the 30 minutes that CI is meant to hold. The machine is shared, and on that day
+a `mono` sample took 203 to 226 s at tt with eight runs at once, where it took 133 s with two
+runs at once an hour later and 133 s in the CI run of ee0e524; `mono`, 60 locked samples, kept
+all eight cores until 1927 s. The cascade added about 2,500 core-seconds and about 220 s to the
+run (`doc/design_notes.rst`, "Run time of CI"). The CI run of f5662d6, before the cascade, took
+1449 s.
 
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints: in
-this run, the locked rows of the fourth-order cascade and the calibration, and the cascade, the
-calibration, its logic, its flow and its logic fault as parts.
+this run, the cascade's `q4_b`, the locked rows of the calibration, and the calibration, its
+logic, its flow and its logic fault as parts.
 
 ## Commands
 
@@ -129,13 +163,13 @@ SIGNOFF OPEN means that everything that failed is on the pending list, and is no
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells `lecbiquad_core` (written by `lecbiquad_core.py` from its size table), `lecbiquad_dac` (with its unit and inverter), `lecbiquad_replica`, `lecbiquad_buffer` |
-| `spice/` | hand-written top level `lecbiquad` and the n-well estimates of the core |
+| `xschem/` | leaf cells `lecbiquad_core` and `lecbiquad4_a` (written by `lecbiquad_core.py` from its size tables), `lecbiquad4_b` (written by `lecbiquad4_b.py`), `lecbiquad_dac` (with its unit and inverter), `lecbiquad_replica`, `lecbiquad_buffer`, `lecbiquad4_buffer` |
+| `spice/` | hand-written top levels `lecbiquad` and `lecbiquad4`, with the n-well and wire estimates |
 | `layout/` | the Magic script that draws `lecbiquad_core`, the folding of its extraction, and the picture script |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `sweeps/` | the configuration of the long sweeps over the code, run outside CI, and the script that writes their tables |
-| `benches/` | ngspice testbenches of the sign-off rows, the command benches `drift.py` and `model.py` (the model's block runs), the block benches in `blocks/` and the device characterisation in `characterise/` |
-| `lecbiquad/` | measurements (cutoff, peaking, HD3 by FFT, integrated noise), the bench post-processing, and the error and noise model (`model.py`) |
+| `benches/` | ngspice testbenches of the sign-off rows (those of the cascade end in `4`, and `*_run.sp` holds what a bench of each top level shares), the command benches `drift.py`, `model.py` and `model4.py` (the models' block runs), the block benches in `blocks/` and the device characterisation in `characterise/` |
+| `lecbiquad/` | measurements (cutoff, peaking, pole pairs, HD3 by FFT, integrated noise), the bench post-processing, and the model of both top levels (`model.py`) |
 | `tests/` | pytest cases, and the planted faults in `faults/` |
 | `doc/` | the datasheet and its generator, design notes, the design review table, the sweep tables and the plots |
 
