@@ -264,11 +264,14 @@ def filter_cutoffs(folder):
     return cutoffs
 
 
+def bench_environment():
+    """Run folder, supply, temperature and netlist of the sign-off's run."""
+    return (pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")), float(os.environ["SIGNOFF_VDD"]),
+            float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_NETLIST"])
+
+
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temperature = float(os.environ["SIGNOFF_TEMP"])
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, vdd, temperature, netlist = bench_environment()
     try:
         header = header_text()
         # The DAC's two ranges and the whole filter first, then the core at the DAC's currents.

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """The cascade's model from block runs at the judged corner, against the whole cascade's AC."""
-import os
 import pathlib
 import re
 import sys
@@ -12,7 +11,7 @@ from lecbiquad import model
 from lecbiquad.measure import MeasurementError, cutoff_hz, fit_pole_pairs
 from lecbiquad.post import Q_BAND, transfer
 from lecbiquad.raw import read_raw
-from model import DAC_DECK, alter_pins, echoed, header_text, pin_sources, run_decks
+from model import DAC_DECK, alter_pins, bench_environment, echoed, header_text, pin_sources, run_decks
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODES = (0, 63)
@@ -264,10 +263,7 @@ def cascade_figures(folder):
 # ---- RUN ----
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temperature = float(os.environ["SIGNOFF_TEMP"])
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, vdd, temperature, netlist = bench_environment()
     try:
         header = header_text()
 

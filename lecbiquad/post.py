@@ -70,11 +70,16 @@ def waveforms(folder, name):
 
 # ---- BENCHES ----
 
-def bench_ac(folder):
-    raw = read_raw(folder / "ac.raw")
+def output_response(raw):
+    """Frequency, response from the input pins to the outputs, and its cutoff."""
     freq = raw.scale
     h = (raw["v(outp)"] - raw["v(outn)"]) / (raw["v(inp)"] - raw["v(inn)"])
-    fc = cutoff_hz(freq, h)
+    return freq, h, cutoff_hz(freq, h)
+
+
+def bench_ac(folder):
+    raw = read_raw(folder / "ac.raw")
+    freq, h, fc = output_response(raw)
 
     # The core's response from its input pins to the active bank's B nodes, which the outputs
     # follow crosswise
@@ -92,9 +97,7 @@ def bench_ac(folder):
 
 def bench_ac4(folder):
     raw = read_raw(folder / "ac4.raw")
-    freq = raw.scale
-    h = (raw["v(outp)"] - raw["v(outn)"]) / (raw["v(inp)"] - raw["v(inn)"])
-    fc = cutoff_hz(freq, h)
+    freq, h, fc = output_response(raw)
 
     # The cascade's two pairs of poles, from its input pins to section b's active B nodes: section
     # b loads section a through Cgs1, so neither section alone is a biquad. The pair of lower Q

@@ -3,7 +3,7 @@
 import math
 import pathlib
 
-from lecbiquad_core import INVERTER, MIM_UNIT, SECTION_A, SEGMENTS, Sheet
+from lecbiquad_core import MIM_UNIT, SECTION_A, SEGMENTS, Sheet, draw_inverters, draw_ports
 
 # SIZES
 # Each entry: (w um, l um, ng, reason). Widths of M1, M2 and their switches are per unit.
@@ -127,9 +127,7 @@ def draw_side(sheet, bank, side, x, y):
 
 def schematic():
     sheet = Sheet()
-    sheet.text(-400, -420, "PORTS", 0.4)
-    for number, (kind, net) in enumerate(PORTS):
-        sheet.lines.append(f"C {{devices/{kind}.sym}} -380 {-360 + 30 * number} 0 0 {{name=p{number + 1} lab={net}}}")
+    draw_ports(sheet, PORTS)
     sheet.text(-400, 340, "A ports only carry the wire estimate of the level above")
     sheet.text(-400, 370, "Written by lecbiquad4_b.py from its size table: edit the script, not this file")
 
@@ -140,17 +138,8 @@ def schematic():
         draw_side(sheet, bank, "N", 100, top + 850)
     sheet.text(1900, -420, f"MIM unit {MIM_UNIT[0]:g} x {MIM_UNIT[0]:g} um: {MIM_UNIT[1]}")
 
-    # BIT INVERTERS
     x = 2900
-    sheet.text(x, -420, "BIT INVERTERS, BANK SELECT AND IDLE CLAMPS", 0.4)
-    for bit in range(6):
-        y = -300 + 300 * bit
-        sheet.mos(x, y, "lv_pmos", f"MBP{bit}", (*INVERTER["p"], 1), f"D{bit}", "VDD", "VDD", f"DB{bit}",
-                  "least size: static" if bit == 0 else "")
-        sheet.mos(x, y + 120, "lv_nmos", f"MBN{bit}", (*INVERTER["n"], 1), f"D{bit}", f"DB{bit}", "VSS", "VSS")
-    y = 1600
-    sheet.mos(x, y, "lv_pmos", "MSELP", (0.5, 0.13, 1), "RANGE", "VDD", "VDD", "RANGEB", "static inverter, least size")
-    sheet.mos(x, y + 120, "lv_nmos", "MSELN", (0.3, 0.13, 1), "RANGE", "RANGEB", "VSS", "VSS")
+    y = draw_inverters(sheet, x, "BIT INVERTERS, BANK SELECT AND IDLE CLAMPS")
 
     # SINK BIAS
     # Each bank's sinks copy section a's M0 through a PMOS copy on the same VB line and an NMOS

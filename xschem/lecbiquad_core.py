@@ -156,24 +156,9 @@ def draw_side(sheet, banks, bank, side, x, y):
     sheet.mim(column, y + 450, f"CN2{bank}{side}", spec["cn2"][0], b, a, spec["cn2"][1] if first else "")
 
 
-def schematic(banks):
-    sheet = Sheet()
-    sheet.text(-400, -420, "PORTS", 0.4)
-    for number, (kind, net) in enumerate(PORTS):
-        sheet.lines.append(f"C {{devices/{kind}.sym}} -380 {-360 + 30 * number} 0 0 {{name=p{number + 1} lab={net}}}")
-    sheet.text(-400, 280, "A ports only carry the n-well estimate of the level above")
-    sheet.text(-400, 310, f"Written by lecbiquad_core.py from its size table: edit the script, not this file")
-
-    for row, bank in enumerate(banks):
-        top = -300 + 1400 * row
-        sheet.text(100, top - 120, f"BANK {bank} ({banks[bank]['range']})", 0.4)
-        draw_side(sheet, banks, bank, "P", 100, top)
-        draw_side(sheet, banks, bank, "N", 100, top + 650)
-    sheet.text(1900, -420, f"MIM unit {MIM_UNIT[0]:g} x {MIM_UNIT[0]:g} um: {MIM_UNIT[1]}")
-
-    # BIT INVERTERS
-    x = 2700
-    sheet.text(x, -420, "BIT INVERTERS AND BANK SELECT", 0.4)
+def draw_inverters(sheet, x, title):
+    """The code bits' inverters and RANGEB, under a heading; returns the row below them."""
+    sheet.text(x, -420, title, 0.4)
     for bit in range(6):
         y = -300 + 300 * bit
         sheet.mos(x, y, "lv_pmos", f"MBP{bit}", (*INVERTER["p"], 1), f"D{bit}", "VDD", "VDD", f"DB{bit}",
@@ -184,6 +169,30 @@ def schematic(banks):
     y = 1600
     sheet.mos(x, y, "lv_pmos", "MSELP", (0.5, 0.13, 1), "RANGE", "VDD", "VDD", "RANGEB", "static inverter, least size")
     sheet.mos(x, y + 120, "lv_nmos", "MSELN", (0.3, 0.13, 1), "RANGE", "RANGEB", "VSS", "VSS")
+    return y
+
+
+def draw_ports(sheet, ports):
+    sheet.text(-400, -420, "PORTS", 0.4)
+    for number, (kind, net) in enumerate(ports):
+        sheet.lines.append(f"C {{devices/{kind}.sym}} -380 {-360 + 30 * number} 0 0 {{name=p{number + 1} lab={net}}}")
+
+
+def schematic(banks):
+    sheet = Sheet()
+    draw_ports(sheet, PORTS)
+    sheet.text(-400, 280, "A ports only carry the n-well estimate of the level above")
+    sheet.text(-400, 310, f"Written by lecbiquad_core.py from its size table: edit the script, not this file")
+
+    for row, bank in enumerate(banks):
+        top = -300 + 1400 * row
+        sheet.text(100, top - 120, f"BANK {bank} ({banks[bank]['range']})", 0.4)
+        draw_side(sheet, banks, bank, "P", 100, top)
+        draw_side(sheet, banks, bank, "N", 100, top + 650)
+    sheet.text(1900, -420, f"MIM unit {MIM_UNIT[0]:g} x {MIM_UNIT[0]:g} um: {MIM_UNIT[1]}")
+
+    x = 2700
+    y = draw_inverters(sheet, x, "BIT INVERTERS AND BANK SELECT")
     clamps = [(node, bank, side) for node in "BA" for bank in "HL" for side in "PN"]
     for number, (node, bank, side) in enumerate(clamps):
         y_clamp = y + 300 + 150 * number
