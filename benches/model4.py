@@ -8,8 +8,8 @@ import threading
 import numpy as np
 
 from lecbiquad import model
-from lecbiquad.measure import MeasurementError, cutoff_hz, fit_pole_pairs
-from lecbiquad.post import Q_BAND, transfer
+from lecbiquad.measure import MeasurementError, fit_pole_pairs
+from lecbiquad.post import Q_BAND, output_response
 from lecbiquad.raw import read_raw
 from model import DAC_DECK, alter_pins, bench_environment, echoed, header_text, pin_sources, run_decks
 
@@ -245,8 +245,7 @@ def cascade_figures(folder):
     for bank in BANKS:
         for code in CODES:
             raw = read_raw(folder / f"cascade_r{bank}_c{code}.raw")
-            freq, h = transfer(folder, f"cascade_r{bank}_c{code}.raw")
-            fc = cutoff_hz(freq, h)
+            freq, _, fc = output_response(raw)
             nodes = [raw[f"v(xdut.{node('bb', bank, side).replace('_', '')})"] for side in SIDES]
             inner = (nodes[0] - nodes[1]) / (raw["v(gp)"] - raw["v(gn)"])
             # The fitted pairs are only shown beside the model's, so a fit that finds no two

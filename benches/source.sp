@@ -23,7 +23,7 @@ erange range 0 vdd 0 {range}
 
 * SOURCE
 * 2 kOhm differential source at 0.25 V common mode; each deck drives inp and inn against cm.
-* ngspice keeps the first definition of a parameter, so a vcm set ahead of this file wins.
+* The sign-off sets a run's parameters again after the deck, so a vcm of the run wins.
 * The common mode ramps with VDD, and decks that start from power-up set its DC value to 0 too.
 * With 0.25 V on the M1 gates at VDD = 0, nodes A and the M2 segment drains are held by leakage
 * alone, and at 0 C ngspice found no operating point there and silently used its transient op.

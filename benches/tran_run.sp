@@ -30,7 +30,7 @@ alter @vinn[sin] = [ 0 10m $pass 0 0 180 ]
 alter @vinp2[sin] = [ 0 10m $reject ]
 alter @vinn2[sin] = [ 0 10m $reject 0 0 180 ]
 
-* The bias settles for the hold of common.sp, then four periods of the pass tone are measured.
+* The bias settles for the hold of source.sp, then four periods of the pass tone are measured.
 let settle = floor(hold * passf) + 1
 let step = 1 / (points * rejectf)
 let stop = (settle + 4) / passf

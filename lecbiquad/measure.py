@@ -130,8 +130,8 @@ def fit_pole_pairs(freq, h, f_low, f_high, pairs):
     if len(upper) != pairs or np.any(poles.real >= 0):
         raise MeasurementError(f"fitted denominator {np.array2string(denominator, precision=4)} (s in units of "
                                f"{w_top:.4g} rad/s) has no {pairs} pairs of stable complex poles")
-    found = sorted((abs(pole) / (2 * math.pi), abs(pole) / (-2 * pole.real)) for pole in upper)
-    return sorted(found, key=lambda pair: pair[1])
+    return sorted(((abs(pole) / (2 * math.pi), abs(pole) / (-2 * pole.real)) for pole in upper),
+                  key=lambda pair: pair[1])
 
 
 # ---- TONES BY FFT ----

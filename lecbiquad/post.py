@@ -9,8 +9,7 @@ import sys
 import numpy as np
 
 from .measure import (MeasurementError, attenuation_db, cutoff_hz, dc_gain_db, fit_biquad, fit_pole_pairs,
-                      hd3_dbc,
-                      integrated_noise_vrms, peaking_db, tone_amplitudes)
+                      hd3_dbc, integrated_noise_vrms, peaking_db, tone_amplitudes)
 from .raw import RawFileError, read_noise_sources, read_raw
 
 CODES = 64

@@ -163,14 +163,8 @@ def schematic():
     clamps = [(node, bank, side) for node in "BA" for bank in BANKS for side in "PN"]
     for number, (node, bank, side) in enumerate(clamps):
         y_clamp = y + 1200 + 150 * number
-        _, off = BANKS[bank]["select"]
-        sheet.lines.append(f"C {{sg13g2_pr/sg13_hv_pmos.sym}} {x} {y_clamp} 0 0 "
-                           f"{{name=MCLAMP{node}{bank}{side} l={CLAMP[1]:g}u w={CLAMP[0]:g}u ng=1 m=1 "
-                           f"model=sg13_hv_pmos spiceprefix=X}}")
-        sheet.label(x - 20, y_clamp, BANKS[bank]["select"][0])
-        sheet.label(x + 20, y_clamp - 30, f"{node}{bank}{side}")
-        sheet.label(x + 20, y_clamp, "VDD")
-        sheet.label(x + 20, y_clamp + 30, "VDD")
+        sheet.mos(x, y_clamp, "hv_pmos", f"MCLAMP{node}{bank}{side}", (*CLAMP, 1), BANKS[bank]["select"][0],
+                  f"{node}{bank}{side}", "VDD", "VDD")
     sheet.text(x + 40, y + 1170, "thick oxide: off leakage in pA at fast_hot")
 
     return "\n".join(sheet.lines) + "\n"
