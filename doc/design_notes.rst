@@ -1135,3 +1135,20 @@ Design failures
   590 s at tt and over 15 minutes in a first run beside five others, which in CI would run
   after ``mono`` and set its length. Fix: trapezoidal steps of an eighth (320 s at tt, 318 s
   at slow_cold, 372 s at fast_hot), checked against the gear run (see "Fourth-order cascade").
+- The cascade's sections, sized each for itself to 13 MHz and their own Q, came out as pole
+  pairs at 9.0 MHz, Q 0.58 and 16.8 MHz, Q 2.17, because section b's Cgs1 ties section a's B to
+  section b's A. Fix: section b's M1 at L = 0.5 um with CN1 across, and the sizes set on the
+  cascade's fitted pole pairs ("Fourth-order cascade").
+- Section b's sinks first hung on the replica's IOUT diode, and its w0 parted from section a's
+  by up to 18 % at code 0, since section a's M0 copies IOUT with up to +37 % of error. Fix: each
+  bank's sinks copy section a's M0 through a PMOS copy on its VB line.
+- Section b's bank L M2 of least width (0.15 by 1.5 um) lost about 60 mV of threshold and held
+  VDS2 at 2.7 UT at fast_hot, code 0, for -3.5 dB of DC gain. Fix: M2 of 0.3 by 3 um at M1's
+  current per square.
+- A trial of ``tran4`` with gear steps of an eighth read exactly the figures of the sixteenth,
+  because ``tran_run.sp`` then set ``.param points=16`` after the deck's ``points=8``, and a later
+  ``.param`` wins. Fix: ``tran_run.sp`` takes ``points`` from the deck and sets none of its own.
+- CI took 3009 s on 66315a5 and 3329 s on fd1c9c6, over 30 minutes. The cause is the 60
+  ``mono`` samples on a slow day of the shared machine, 1.6 times their time of earlier runs,
+  with the cascade adding about 220 s. Fix: ``tran4`` with trapezoidal steps and ``hd3_4`` from
+  the operating point; the rest is not fixed ("Run time of CI").
