@@ -5,15 +5,16 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := lecbiquad_core lecbiquad_dac lecbiquad_replica lecbiquad_buffer lecbiquad4_a lecbiquad4_b lecbiquad4_buffer
+CELLS := lecbiquad_core lecbiquad_dac lecbiquad_replica lecbiquad_buffer lecbiquad_injector \
+         lecbiquad_comparator lecbiquad4_a lecbiquad4_b lecbiquad4_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist cutoff test crossings sweeps datasheet layout extract layout-png clean
+.PHONY: all netlist logic caltable cutoff test calibration crossings sweeps datasheet layout extract layout-png clean
 
-all: netlist cutoff
+all: netlist logic cutoff
 
 # Cutoff at codes 0 and 63 of both ranges, tt, whole filter as schematic
 cutoff: netlist extract
@@ -27,6 +28,24 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch) xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'symbol not found\|IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
+
+# The calibration logic for d_cosim: Icarus, with the wrapper that gives it one input and one
+# output vector
+LOGIC := build/logic/lecbiquad_cal.vvp
+
+logic: $(LOGIC)
+
+$(LOGIC): rtl/lecbiquad_cal.sv benches/logic/lecbiquad_cal_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# The logic testbench's table of cutoff against code, from the model at each corner, outside CI
+caltable: netlist extract
+	@mkdir -p build/caltable
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim signoff/lecbiquad.toml model --corner $$corner --out build/caltable/$$corner \
+	    > build/caltable/$$corner.log || exit 1; done
+	python3 benches/logic/fc_table.py build/caltable > benches/logic/fc_table.txt
 
 # Layout of the core, drawn by Magic with the netlist's sizes. Magic exits 0 after a script
 # error, so the GDS is removed first and must be there afterwards.
@@ -54,11 +73,17 @@ layout-png: build/layout/lecbiquad_core.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/lecbiquad_core_layout.png
 
 # Every configuration is run whole; the pending list is printed first, so that what is
-# open is read beside the verdict.
-test: netlist layout extract
+# open is read beside the verdict. Each configuration's time is printed after its verdict.
+test: netlist logic layout extract
 	python3 -m pytest -q
 	@echo "---- signoff/pending ----"; cat signoff/pending; echo "-------------------------"
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do begin=$$(date +%s); signoff run $$config || exit 1; \
+	  echo "$$config took $$(( $$(date +%s) - begin )) s"; done
+
+# The calibration's long runs, outside CI: the low range at its target and the high range
+# under mismatch (see doc/design_notes.rst, "Start-up calibration")
+calibration: netlist logic extract
+	signoff run calibration/lecbiquad_cal.toml -j 3 -v --out build/calibration
 
 # Crossings of supply, temperature and passives, outside CI; results go to doc/design_notes.rst
 crossings: netlist extract

@@ -24,6 +24,12 @@ rsn cm gn 1k
 xcore vdd 0 vbl vbh range d5 d4 d3 d2 d1 d0 gp gn blp bln bhp bhn alp aln ahp ahn lecbiquad_core
 xwells 0 alp aln ahp ahn blp bln bhp bhn lecbiquad_wells
 
+* The calibration's front end, idle: the injector off at the inputs and each bank's comparator
+* on its B nodes with its clock low.
+xinject vdd 0 0 0 0 0 gp gn lecbiquad_injector
+xcompareh vdd 0 0 bhp bhn 0 cmph lecbiquad_comparator
+xcomparel vdd 0 0 blp bln 0 cmpl lecbiquad_comparator
+
 * Antiphase test currents, switched onto one node pair at a time.
 iahp 0 ahp dc 0 ac 0
 iahn 0 ahn dc 0 ac 0

@@ -39,7 +39,7 @@ vdd vdd 0 {vdd}
 bref vdd iref i = 1u * (temper + 273.15) / 300.15
 rref vdd iref 50meg
 {pins}
-xdac vdd 0 iref d5 d4 d3 d2 d1 d0 range iout_dac lecbiquad_dac
+xdac vdd 0 iref d5 d4 d3 d2 d1 d0 range 0 iout_dac refn lecbiquad_dac
 vsense iout_dac iout 0
 xreplica vdd 0 iout range vbl vbh lecbiquad_replica
 .control
@@ -49,7 +49,7 @@ set num_threads=1
 .end
 """
 
-# The core with its wells, biased through the replica from an ideal IOUT, and the two buffers
+# The core with its wells and idle comparators, biased through the replica from an ideal IOUT, and the two buffers
 # on their load. The inputs are ideal, so that the core's admittances are read without the
 # source resistors. ID is read from a copy of the active bank's M0 with its drain held at B:
 # the core's own supply also carries the idle bank's leakage, up to five times IOUT at code 0
@@ -67,6 +67,8 @@ xcore vdd 0 vbl vbh range d5 d4 d3 d2 d1 d0 inp inn blp bln bhp bhn alp aln ahp 
 ecopy copydrain 0 {b_p} 0 1
 xcopy copydrain {bias} vdd vdd sg13_lv_pmos {m0_size}
 xwells 0 alp aln ahp ahn blp bln bhp bhn lecbiquad_wells
+xcompareh vdd 0 0 bhp bhn 0 cmph lecbiquad_comparator
+xcomparel vdd 0 0 blp bln 0 cmpl lecbiquad_comparator
 xbufp vddbuffer 0 bln bhn outp iout lecbiquad_buffer
 xbufn vddbuffer 0 blp bhp outn iout lecbiquad_buffer
 clp outp 0 1.005p

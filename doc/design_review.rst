@@ -5,7 +5,8 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
 of the plan added the stopband case (9). After the first release the changed plan (segmented M2)
 was read again by hand calculation, which added findings 10 to 14. Before the fourth-order
 cascade and the calibration, the plan's new parts were read against the figures of releases 1
-to 3, which added findings 15 to 21. The rows of findings 16 to 18 are on the schematic sections
+to 3, which added findings 15 to 21, and before the calibration was built its plan was read
+again against release 4's figures, which added findings 22 to 27. The rows of findings 16 to 18 are on the schematic sections
 of the cascade. The figures in the last
 column are from the CI run named in the README's results, on the extracted core, unless
 another run is named. Each line gives the failing case,
@@ -194,19 +195,71 @@ row stays in ``signoff/pending``.
      - blocker
      - A 90-degree search on the buffered output finds w0 behind the buffer's pole, 12 to 18 %
        above the tone.
-     - The comparator samples B; remaining lags budgeted in degrees; Q held (finding 15).
-     - Not built yet: the calibration stands in ``signoff/pending``. Finding 15's row holds Q.
+     - Each bank's comparator samples its own B nodes; its clock passes through a copy of the
+       injector's driver; Q held (finding 15).
+     - ``cal_function`` and ``cal_function_tt`` (``cal`` bench) with ``cal_cutoff`` beside them.
+       The run on the buffered output (``--at output=1``) is in the notes, "Start-up
+       calibration".
    * - 20
      - major
      - Integer NDIV leaves gaps of 30 to 40 % on the high range, and 40 MHz reaches 10 MHz only.
      - CLK up to 80 MHz; the radio scales the searched code by the (code + 1) law.
-     - Not built yet (``signoff/pending``).
+     - ``logic_bench`` runs every NDIV of both ranges, 40 and 80 MHz clocks. The model's table
+       of the scaling error is the next release's.
    * - 21
      - major
      - A search that starts when RSTN rises runs while the bias settles (up to 507 us at
        slow_cold), and a RANGE or NDIV change leaves a stale code.
-     - A settle count before the search; a change restarts it.
-     - Not built yet (``signoff/pending``).
+     - A settle count of each range's own (code 32's start-up at slow_cold, 1.5 times, at
+       80 MHz); a change of RANGE or NDIV restarts the search.
+     - ``logic_bench`` (the model's comparator gives x before the measured start-up; RANGE and
+       NDIV changed after DONE); ``cal`` from a supply ramp.
+   * - 22
+     - blocker
+     - A one-sided injector gives half the tone, and the core's DC difference on B (1.4 to 4.8 mV
+       sigma) blinds a sign at each quarter period within 9 to 32 % of fc.
+     - Push-pull injector (``lecbiquad_injector``); the comparator takes the difference of B
+       between its 270- and 90-degree strobes, through auto-zeroed stages; each decision the
+       majority of 15 strobes.
+     - ``cal_mismatch_tt`` (``make calibration``, two mismatch samples); the run with a forced
+       offset at B in the notes.
+   * - 23
+     - blocker
+     - One settle count for both ranges makes every run as long as the low range's (0.68 to
+       1.02 ms at 40 MHz).
+     - RANGE enters the logic, with one settle count a range.
+     - ``logic_bench`` (the settle count of each range); the ``cal`` run of the high range
+       simulates 125 us.
+   * - 24
+     - major
+     - A search on a sign leaves the code below the boundary, up to a step from the nearest, and
+       a target beyond code 0 or 63 ends with no flag.
+     - Half a DAC unit during each trial, taken away rather than added (the plan's sign leaves
+       the code further down, see the notes); CALERR from one more decision at full current at
+       code 0 or 63.
+     - ``logic_bench`` (every NDIV, both ends with CALERR; the planted fault leaves the half
+       unit on in that last decision); ``cal_cutoff`` beside ``code_error``.
+   * - 25
+     - major
+     - The 1 kOhm source against 0.39 to 0.52 pF a side lags 1.4 to 1.9 degrees at 10 MHz.
+     - The high range is calibrated at 3.33 MHz (NDIV 3), where that lag is a third.
+     - ``cal_function`` at 3.33 MHz; a run at the 10 MHz target (NDIV 1) in the notes.
+   * - 26
+     - major
+     - A synchronous reset does nothing without CLK; a search started only by RSTN misses a
+       later CAL.
+     - Reset asserted asynchronously and released through two flops; the search also starts
+       when CAL rises; DONE low while CAL is low; the code mux passes D5..D0 through no flop.
+     - ``logic_reset`` (power-up and reset with CLK held) and ``logic_bench`` (CAL raised
+       after RSTN, toggled during and after a search).
+   * - 27
+     - major
+     - B spans 0.43 to 0.95 V, beyond one input pair's range at 1.08 V, and at 6 MOhm on the low
+       range kickback follows the last decision.
+     - The comparator's capacitors take B to its own level; B is isolated while the latch
+       decides.
+     - The comparator's block bench at both ends of B's range and 6 MOhm (the notes); the
+       ``cal`` runs.
 
 Kit rules
 ---------

@@ -3,7 +3,7 @@
 .subckt lecbiquad4 VDD VSS INP INN OUTP OUTN IREF D5 D4 D3 D2 D1 D0 RANGE
 
 * BLOCKS
-xdac VDD VSS IREF D5 D4 D3 D2 D1 D0 RANGE IOUT lecbiquad_dac
+xdac VDD VSS IREF D5 D4 D3 D2 D1 D0 RANGE VSS IOUT REFN lecbiquad_dac
 xreplica VDD VSS IOUT RANGE VBL VBH lecbiquad_replica
 xa VDD VSS VBL VBH RANGE D5 D4 D3 D2 D1 D0 INP INN BALP BALN BAHP BAHN AALP AALN AAHP AAHN lecbiquad4_a
 

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ["lecbiquad_core", "lecbiquad_dac", "lecbiquad_replica", "lecbiquad_buffer",
-         "lecbiquad4_a", "lecbiquad4_b", "lecbiquad4_buffer"]
+         "lecbiquad_injector", "lecbiquad_comparator", "lecbiquad4_a", "lecbiquad4_b", "lecbiquad4_buffer"]
 OWN = re.compile(r"^(lecbiquad\w*)$")
 
 
@@ -39,14 +39,19 @@ def generators():
     sys.path.insert(0, str(ROOT / "xschem"))
     try:
         import lecbiquad4_b
+        import lecbiquad_comparator
         import lecbiquad_core
+        import lecbiquad_injector
     finally:
         sys.path.pop(0)
     return {**{cell: (lambda banks=banks: lecbiquad_core.schematic(banks)) for cell, banks in lecbiquad_core.CELLS.items()},
-            "lecbiquad4_b": lecbiquad4_b.schematic}
+            "lecbiquad4_b": lecbiquad4_b.schematic,
+            "lecbiquad_comparator": lecbiquad_comparator.schematic,
+            "lecbiquad_injector": lecbiquad_injector.schematic}
 
 
-@pytest.mark.parametrize("cell", ["lecbiquad_core", "lecbiquad4_a", "lecbiquad4_b"])
+@pytest.mark.parametrize("cell", ["lecbiquad_core", "lecbiquad4_a", "lecbiquad4_b",
+                                  "lecbiquad_comparator", "lecbiquad_injector"])
 def test_written_schematic_matches_its_generator(cell):
     committed = (ROOT / "xschem" / f"{cell}.sch").read_text()
     assert generators()[cell]() == committed, f"xschem/{cell}.sch differs from what its size table writes"
@@ -83,9 +88,11 @@ def test_dac_unit_area():
 def test_dac_unit_count():
     text = netlist("lecbiquad_dac")
     top = re.search(r"(?ms)^\.subckt lecbiquad_dac .*?^\.ends", text)[0]
-    outputs = [words for words in (line.split() for line in top.splitlines())
-               if words and words[-1] == "lecbiquad_dac_unit" and "IOUT" in words]
-    assert len(outputs) == 64, f"{len(outputs)} units reach IOUT, 64 expected (63 switched, one always on)"
+    lines = [line.split() for line in top.splitlines()]
+    units = [words for words in lines if words and words[-1] == "lecbiquad_dac_unit" and "IOUT" in words]
+    halves = [words for words in lines if words and words[-1] == "lecbiquad_dac_half" and "IOUT" in words]
+    assert len(units) == 63, f"{len(units)} switched units reach IOUT, 63 expected"
+    assert len(halves) == 2, f"{len(halves)} half units reach IOUT, 2 expected (one always on, one off in trials)"
 
 
 # ---- FOLDED EXTRACTION ----

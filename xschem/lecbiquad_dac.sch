@@ -14,25 +14,27 @@ C {devices/ipin.sym} -1300 -220 0 0 {name=p7 lab=D2}
 C {devices/ipin.sym} -1300 -190 0 0 {name=p8 lab=D1}
 C {devices/ipin.sym} -1300 -160 0 0 {name=p9 lab=D0}
 C {devices/ipin.sym} -1300 -130 0 0 {name=p10 lab=RANGE}
-C {devices/opin.sym} -1300 -100 0 0 {name=p11 lab=IOUT}
+C {devices/ipin.sym} -1300 -100 0 0 {name=p12 lab=HALF}
+C {devices/opin.sym} -1300 -70 0 0 {name=p11 lab=IOUT}
+C {devices/opin.sym} -1300 -40 0 0 {name=p13 lab=REFN}
 T {REFERENCE: IREF/18 per NMOS unit into ten PMOS unit copies, Iu = IREF/18 at RANGE=1 and IREF/180 at RANGE=0} -1000 -700 0 0 0.3 0.3 {}
 T {A 1 x 30 um NMOS gains 10 % from 0.27 V to 0.83 V of drain voltage, so the mirror is cascoded: MTOP biases the cascode gates} -1000 -670 0 0 0.25 0.25 {}
-T {and every mirror drain sits at V(MID), the diode voltage.} -1000 -645 0 0 0.25 0.25 {}
+T {and every mirror drain sits at V(REFN), the diode voltage.} -1000 -645 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 -560 0 0 {name=MTOP[17:0] l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -680 -590 2 0 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} -720 -560 0 0 {name=l2 lab=IREF}
-C {devices/lab_pin.sym} -680 -530 2 0 {name=l3 lab=MID}
+C {devices/lab_pin.sym} -680 -530 2 0 {name=l3 lab=REFN}
 C {devices/lab_pin.sym} -680 -560 2 0 {name=l4 lab=VSS}
 T {18 x (1 x 2 um): cascode gate bias at the cascode density} -610 -580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 -440 0 0 {name=MDIODE[17:0] l=30u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -680 -470 2 0 {name=l5 lab=MID}
-C {devices/lab_pin.sym} -720 -440 0 0 {name=l6 lab=MID}
+C {devices/lab_pin.sym} -680 -470 2 0 {name=l5 lab=REFN}
+C {devices/lab_pin.sym} -720 -440 0 0 {name=l6 lab=REFN}
 C {devices/lab_pin.sym} -680 -410 2 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -680 -440 2 0 {name=l8 lab=VSS}
 T {18 x (1 x 30 um), 30 um2: about 1 % ratio match, low gm/Id} -610 -460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 -320 0 0 {name=MLOW l=30u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -680 -350 2 0 {name=l9 lab=LOW}
-C {devices/lab_pin.sym} -720 -320 0 0 {name=l10 lab=MID}
+C {devices/lab_pin.sym} -720 -320 0 0 {name=l10 lab=REFN}
 C {devices/lab_pin.sym} -680 -290 2 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} -680 -320 2 0 {name=l12 lab=VSS}
 T {1 NMOS unit: IREF/18 into the reference at both ranges} -610 -340 0 0 0.25 0.25 {}
@@ -67,7 +69,7 @@ C {devices/lab_pin.sym} -680 250 2 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} -680 280 2 0 {name=l32 lab=VDD}
 T {0.5 x 0.5 um: carries only the leakage of the off MHIGH} -610 260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -80 0 0 {name=MPASS l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -180 -110 2 0 {name=l33 lab=MID}
+C {devices/lab_pin.sym} -180 -110 2 0 {name=l33 lab=REFN}
 C {devices/lab_pin.sym} -220 -80 0 0 {name=l34 lab=RANGE}
 C {devices/lab_pin.sym} -180 -50 2 0 {name=l35 lab=MIDH}
 C {devices/lab_pin.sym} -180 -80 2 0 {name=l36 lab=VSS}
@@ -125,14 +127,29 @@ C {devices/lab_pin.sym} 260 260 2 0 {name=l72 lab=D0_B}
 C {devices/lab_pin.sym} 200 220 0 0 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 200 300 0 0 {name=l74 lab=VSS}
 T {UNITS: bit k is 2^k unit instances, one unit always on} 600 -420 0 0 0.3 0.3 {}
-C {lecbiquad_dac_unit.sym} 700 -340 0 0 {name=XFIXED}
+C {lecbiquad_dac_half.sym} 700 -340 0 0 {name=XFIXED}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l75 lab=VDD}
 C {devices/lab_pin.sym} 620 -350 0 0 {name=l76 lab=BIAS}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 620 -310 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 780 -350 2 0 {name=l79 lab=IOUT}
 C {devices/lab_pin.sym} 780 -330 2 0 {name=l80 lab=VSS}
-T {always on: IOUT(code 0) = Iu} 860 -355 0 0 0.25 0.25 {}
+T {always on: half of IOUT(code 0) = Iu} 860 -355 0 0 0.25 0.25 {}
+C {lecbiquad_dac_half.sym} 700 -540 0 0 {name=XHALF}
+C {devices/lab_pin.sym} 620 -570 0 0 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 620 -550 0 0 {name=l202 lab=BIAS}
+C {devices/lab_pin.sym} 620 -530 0 0 {name=l203 lab=HALF_B}
+C {devices/lab_pin.sym} 620 -510 0 0 {name=l204 lab=HALF}
+C {devices/lab_pin.sym} 780 -550 2 0 {name=l205 lab=IOUT}
+C {devices/lab_pin.sym} 780 -530 2 0 {name=l206 lab=VSS}
+T {the other half of IOUT(code 0), steered to the dump while HALF is high, so that a search trial} 860 -565 0 0 0.25 0.25 {}
+T {runs at code + 0.5 and the search's boundary falls midway between two codes} 860 -545 0 0 0.25 0.25 {}
+C {lecbiquad_dac_inv.sym} 200 -460 0 0 {name=XINVHALF}
+C {devices/lab_pin.sym} 140 -460 0 0 {name=l207 lab=HALF}
+C {devices/lab_pin.sym} 260 -460 2 0 {name=l208 lab=HALF_B}
+C {devices/lab_pin.sym} 200 -500 0 0 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 200 -420 0 0 {name=l210 lab=VSS}
+T {The reference diode's gate is a port (REFN) for the tone injector's copies} -1000 -400 0 0 0.25 0.25 {}
 C {lecbiquad_dac_unit.sym} 700 -240 0 0 {name=XBIT0}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 620 -250 0 0 {name=l82 lab=BIAS}

@@ -67,7 +67,7 @@ foreach corner $corners
     circbyline b1 d1 0 v = v(vdd) * (floor(v(code) / 2 + 1e-3) - 2 * floor(v(code) / 4 + 1e-3))
     circbyline b0 d0 0 v = v(vdd) * (floor(v(code) + 1e-3) - 2 * floor(v(code) / 2 + 1e-3))
     circbyline erange range 0 vdd 0 0
-    circbyline xdac vdd 0 iref d5 d4 d3 d2 d1 d0 range iout lecbiquad_dac
+    circbyline xdac vdd 0 iref d5 d4 d3 d2 d1 d0 range 0 iout refn lecbiquad_dac
     if $pass = 1
       circbyline vout iout 0 0.25
     else

@@ -22,6 +22,12 @@ target is 180 uW.
  INP, INN --> lecbiquad_core (drawn: banks L and H, segmented M2 with complementary dummies)
               --> B, crosswise --> 2 x lecbiquad_buffer (NMOS followers, sink 9 x IOUT) --> OUTP, OUTN
 
+ start-up calibration of lecbiquad
+ CLK, RSTN, CAL, NDIV7..0 --> lecbiquad_cal (SystemVerilog) --> CODE5..0 (DAC, core, pins), HALF (DAC),
+                              DONE, CALERR
+   tone phases --> lecbiquad_injector (push-pull, ~10 uA copy of IREF) --> INP, INN
+   strobes --> 2 x lecbiquad_comparator (one on each bank's B nodes) --> decisions --> lecbiquad_cal
+
  lecbiquad4 (fourth order, schematic)
  INP, INN --> lecbiquad4_a (PMOS, Q 0.541, the core's cell on its own sizes)
               --> B_a --> lecbiquad4_b (NMOS, Q 1.307, M1 and M2 segmented, sinks copy section a's M0)
@@ -29,7 +35,8 @@ target is 180 uW.
 ```
 
 Both top levels have the pins of the table below; D5..D0, RANGE and the DAC and replica are the
-same cells in both.
+same cells in both. `lecbiquad` also has the calibration's pins, the last rows of the table;
+`lecbiquad4` gains them in the next release.
 
 ## Results
 
@@ -150,7 +157,9 @@ make layout-png  # doc/lecbiquad_core_layout.png from the drawn core (KLayout)
 make crossings   # the crossing corners of crossings/, outside CI (see doc/design_notes.rst)
 make sweeps      # cutoff at every code, HD3, noise, power, step response and input common mode over codes at the three corners, outside CI, into doc/sweeps/ (three runs at a time; the committed tables came from its commands run with seven at a time, in 14 minutes)
 make datasheet   # doc/datasheet.rst and its plots from build/signoff of make test and doc/sweeps/ (RUN="words")
-make test        # pytest, then signoff run on every configuration in signoff/
+make logic       # the calibration logic compiled by Icarus for d_cosim, into build/logic/
+make caltable    # benches/logic/fc_table.txt, the logic testbench's cutoff against code, from the model at each corner
+make test        # pytest, then signoff run on every configuration in signoff/ (lecbiquad_cal.toml beside the others)
 ```
 
 `.ci/run` installs what these use (Debian packages and a Python venv) and calls `make test`.
@@ -163,12 +172,13 @@ SIGNOFF OPEN means that everything that failed is on the pending list, and is no
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells `lecbiquad_core` and `lecbiquad4_a` (written by `lecbiquad_core.py` from its size tables), `lecbiquad4_b` (written by `lecbiquad4_b.py`), `lecbiquad_dac` (with its unit and inverter), `lecbiquad_replica`, `lecbiquad_buffer`, `lecbiquad4_buffer` |
-| `spice/` | hand-written top levels `lecbiquad` and `lecbiquad4`, with the n-well and wire estimates |
+| `xschem/` | leaf cells `lecbiquad_core` and `lecbiquad4_a` (written by `lecbiquad_core.py` from its size tables), `lecbiquad4_b` (written by `lecbiquad4_b.py`), `lecbiquad_dac` (with its unit, half unit and inverter), `lecbiquad_replica`, `lecbiquad_buffer`, `lecbiquad_injector`, `lecbiquad_comparator`, `lecbiquad4_buffer` |
+| `rtl/` | the calibration logic `lecbiquad_cal` (SystemVerilog) |
+| `spice/` | hand-written top levels `lecbiquad` and `lecbiquad4`, with the n-well and wire estimates, and the logic's two netlists: by d_cosim (`lecbiquad_logic.spice`) and held with CAL low in transistors (`lecbiquad_logic_cal0.spice`) |
 | `layout/` | the Magic script that draws `lecbiquad_core`, the folding of its extraction, and the picture script |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `sweeps/` | the configuration of the long sweeps over the code, run outside CI, and the script that writes their tables |
-| `benches/` | ngspice testbenches of the sign-off rows (those of the cascade end in `4`, and `*_run.sp` holds what a bench of each top level shares), the command benches `drift.py`, `model.py` and `model4.py` (the models' block runs), the block benches in `blocks/` and the device characterisation in `characterise/` |
+| `benches/` | ngspice testbenches of the sign-off rows (those of the cascade end in `4`, and `*_run.sp` holds what a bench of each top level shares), the command benches `drift.py`, `model.py` and `model4.py` (the models' block runs) and `cal.py` (the filter calibrating), the logic's Icarus testbench, its runner and its table in `logic/`, the block benches in `blocks/` and the device characterisation in `characterise/` |
 | `lecbiquad/` | measurements (cutoff, peaking, pole pairs, HD3 by FFT, integrated noise), the bench post-processing, and the model of both top levels (`model.py`) |
 | `tests/` | pytest cases, and the planted faults in `faults/` |
 | `doc/` | the datasheet and its generator, design notes, the design review table, the sweep tables and the plots |
@@ -187,3 +197,10 @@ truncated or garbled file fails with its name.
 | IREF | in | 1 uA PTAT reference current, into the pin |
 | D5..D0 | in | static code, 0 to 63 |
 | RANGE | in | static, 0 for 150 kHz to 2 MHz, 1 for 1.5 to 20 MHz |
+| CLK | in | reference clock up to 80 MHz, 40 MHz in every bench (`lecbiquad`) |
+| RSTN | in | calibration logic reset, active low, asserted without a clock (`lecbiquad`) |
+| CAL | in | 1: the code comes from the search, which starts when RSTN or CAL rises; 0: from D5..D0 (`lecbiquad`) |
+| NDIV7..NDIV0 | in | static target: the calibration tone is f_CLK / (4 NDIV) (`lecbiquad`) |
+| DONE | out | the search has ended and holds its code (`lecbiquad`) |
+| CALERR | out | with DONE: the tone lies beyond code 0 or code 63 of the range (`lecbiquad`) |
+| CODE5..CODE0 | out | the code in use (`lecbiquad`) |
