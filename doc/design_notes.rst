@@ -864,6 +864,255 @@ after the bias hold from a supply ramp, run by ``signoff sim`` from a copy of
 common mode within 1 mV of its level 27.0 to 27.7 us after the ramp, inside the 41 us hold of
 ``source.sp``.
 
+Start-up calibration
+--------------------
+
+At start-up a search sets the code so that the cutoff of ``lecbiquad`` equals a tone of
+f_CLK / (4 NDIV) on the range that RANGE selects. A push-pull injector drives the tone into the
+inputs, each bank's clocked comparator samples its own B nodes at the tone's 270-degree point and
+decides at the 90-degree point, and the logic ``lecbiquad_cal`` runs a binary search on those
+decisions. At w0 the core's B lags the tone by 90 degrees, so the difference of B between the
+two points is zero there and changes sign with the cutoff error. B is used rather than the
+output because the buffer's pole lags 10 to 16 degrees at fc (finding 19).
+
+.. table:: Pins added to ``lecbiquad``
+
+   ============ ========= ===============================================================
+   pin          direction function
+   ============ ========= ===============================================================
+   CLK          in        reference clock, 40 MHz in every bench
+   RSTN         in        logic reset, active low, asserted without a clock
+   CAL          in        1: the code comes from the search, which starts when RSTN or CAL
+                          rises; 0: from D5..D0, DONE low
+   NDIV7..NDIV0 in        target: the tone is f_CLK / (4 NDIV)
+   DONE         out       the search has ended and holds its code
+   CALERR       out       with DONE: the tone lies beyond code 0 or code 63 of the range
+   CODE5..CODE0 out       the code in use
+   ============ ========= ===============================================================
+
+The logic drives the DAC, the core and the CODE pins through the kit's ``sg13g2_buf_1``, and the
+comparators' outputs reach it through the same cell. With CAL low the code mux passes D5..D0 to
+those buffers through no flop, so the filter runs on the pins in reset and with no clock.
+
+Half a unit
+~~~~~~~~~~~
+
+A search on a sign leaves the largest code whose cutoff lies below the tone, up to a whole step
+below the nearest code. The plan added half a DAC unit to IOUT during each trial. That moves the
+boundary the wrong way: a trial at code c then reads the cutoff of c + 0.5, and the search
+leaves floor(x - 0.5) for a target at x on the code scale, where the nearest code is
+round(x) = floor(x + 0.5). The DAC therefore takes half a unit away during trials. Its unit that
+is always on is split into two halves (``lecbiquad_dac_half``, 1 / 30 um against the unit's
+2 / 30 um): one stays on, and the other is steered to the dump while HALF is high. A trial at
+code c runs at c + 0.5 units, the search leaves round(x), and with HALF low IOUT is (code + 1)
+units as before. The ends are checked at the full current: a result of 63 (or 0) gets one more
+decision with HALF low, and CALERR is set if the cutoff of code 63 still lies below the tone (or
+that of code 0 above it).
+
+Tone injector
+~~~~~~~~~~~~~
+
+``lecbiquad_injector`` copies the DAC's reference diode (REFN, 18 units of 1 / 30 um carrying
+IREF) into a PMOS source and an NMOS sink of about 10 uA each, PTAT. TP steers the source into
+INP and the sink out of INN, TN the other way, and with both low the two currents run into dump
+paths, so that they stay in saturation between the tone's levels. The REFN copy is one whole
+DAC unit: in weak inversion shorter copies moved their ratio by -10 to -60 % at slow_cold and
++5 to +80 % at fast_hot. It adds about 220 fF to REFN, 4 % of that node. The block bench
+(``benches/blocks/injector.sp``, schematic, 1 kOhm and 0.45 pF at each input, 3.33 MHz
+three-level pattern) gave:
+
+.. table:: Tone injector, block bench
+
+   ======================================== ========== ========== ==========
+   figure                                   tt         slow_cold  fast_hot
+   ======================================== ========== ========== ==========
+   source / sink current (uA)               10.07 /    8.77 /     11.75 /
+                                            10.13      9.12       11.35
+   differential tone at the inputs (+- mV)  20.2       17.9       23.1
+   largest side, edge spike included (mV)   10.6       9.3        12.2
+   common-mode shift while running (mV)     0.03       0.17       0.20
+   delay TP/TN to current, rise/fall (ns)   0.25/0.22  0.34/0.34  0.20/0.15
+   supply while running (uA)                15.9       13.5       18.8
+   supply off                               0.2 nA     0.01 nA    4.5 nA
+   off-state load on each input (fF)        1.28       1.32       1.24
+   ======================================== ========== ========== ==========
+
+The side at fast_hot passes the plan's 12 mV for under 1 ns at each edge (settled 11.75 mV).
+After EN rises the currents take about 2 us to settle within 0.1 %, since the PMOS bias is fed
+by IREF/18, so the logic raises EN at the start of the settle count.
+
+Logic
+~~~~~
+
+``rtl/lecbiquad_cal.sv`` is a state machine of four states. IDLE passes D5..D0 (CAL low, or
+reset). SETTLE holds code 32 with HALF high for a count of its own range, 3,300 cycles on the
+high range and 15,000 on the low range: 1.5 times the start-up of code 32 at slow_cold (27.3 and
+125 us, the settling of ``benches/source.sp``) at the fastest clock, 80 MHz. The injector is on
+from the count's first cycle, at its zero level. SEARCH runs the tone and the strobe of the
+selected range, and decides each bit by the majority of 15 strobes after 3 tone periods of
+settling. FINISHED holds the code with DONE high, HALF low and the injector off.
+
+- The quarter counter runs from N down to 1. A 10-bit level steps by 3 each cycle and is
+  inverted at each quarter's end, and its sign gives the three-level tone with
+  z = round(N / 3) and no divider.
+- tone_p, tone_n, the strobes, HALF and the search code come straight from flops on the rising
+  edge of CLK, so that the tone's and the strobe's edges leave the logic together.
+- The comparator's output is taken at k = 3N, 2N cycles after the strobe's fall (50 ns at
+  NDIV = 1 and 40 MHz), through a two-flop synchroniser.
+- RSTN clears the reset chain asynchronously and every other flop through it, so DONE, the
+  injector and the search are cleared with no clock. CAL goes through its own synchroniser; a
+  change of RANGE or NDIV while CAL is high restarts the search with its settle count, and EN
+  falls for that one cycle.
+- NDIV = 0 ends at once with DONE and CALERR.
+
+The testbench (``benches/logic/tb_lecbiquad_cal.sv``, run by ``benches/logic/run.py``) is
+self-checking around a model of the filter. At each strobe the model's comparator says whether
+fc(code) (code + 1 - HALF / 2) / (code + 1) lies below the tone, with fc(code) from
+``benches/logic/fc_table.txt`` (``make caltable``, the model at each corner), and it gives x if
+the code or HALF changed within two tone periods or the bias has not had its measured start-up,
+so a logic that decides early fails. Each search's code, DONE and CALERR are checked against
+the same search run on the model, and the code against the code nearest the tone (within one).
+The cases are every NDIV from 1 to 255 on both ranges (each at one corner, the three corners in
+parallel processes, 3.7 minutes), both ends with CALERR, the settle count, reset during a search
+with and without a clock, reset and power-up with CLK held, CAL raised after RSTN, CAL toggled
+during and after a search, RANGE and NDIV changed after DONE, a clock that stops and restarts,
+and 40 and 80 MHz clocks. Every output bit is checked for x or z after reset and at every
+checkpoint (``unknown_outputs``). The model is deterministic, so all 15 votes of a trial agree,
+and the majority threshold itself is not exercised. ``run.py --full`` runs every NDIV at every
+corner, about three times as long; it was not run.
+
+The logic comes to 381 cells in a plain Yosys ``synth`` of the committed RTL (a first cut had 401,
+and 398 mapped to the kit's typical library), against the plan's 300. The settle and quarter counter with its loads (about 75), the
+tone level (about 65) and the vote and search (about 80) are the largest parts; the count is for
+the flow of the next release to take up.
+
+Comparator
+~~~~~~~~~~
+
+``lecbiquad_comparator`` (ports VDD VSS EN INP INN CLK OUT) takes a bank's two B nodes through
+minimum transmission gates onto 6 fF MIM capacitors. B sits at 0.43 to 0.95 V over the corners
+and codes, and the capacitors take it to the preamplifier's own level, so the front end works
+over that whole range at 1.08 V (finding 27). While CLK is low the two gain stages are
+auto-zeroed on their capacitors. At CLK's rising edge (the tone's 270 degrees) the auto-zero
+opens and stores B and the stages' offsets; while CLK is high the stages amplify the change of
+B; at CLK's falling edge (90 degrees) the transmission gates open, which isolates B, and after a
+settling delay a StrongARM latch decides on the second stage's outputs into an SR latch. OUT is
+therefore the sign of [BP(90) - BP(270)] - [BN(90) - BN(270)], which holds no DC term of the
+core, its mismatch included (finding 22). CLK passes first through the injector's own
+two-inverter driver, so the sample and the tone's switching leave the logic with the same delay.
+EN (the injector's enable) powers the stages, 1.6 to 3.9 uA, only during calibration; with EN
+low the cell draws leakage, and B sees the same 6.5 to 7.6 fF whether it runs or not.
+
+Three designs were tried; the third is built.
+
+1. One StrongARM latch on the capacitors (reset to VDD, 1.2 / 0.5 um input pair). With nominal
+   models every decision of +-1 mV was right at both ends of B's range, in 0.6 to 1.9 ns, and
+   B moved by 1.5 to 2.9 mV at each decision on 6 MOhm and 0.5 pF (mostly common mode, under
+   0.1 mV differential). Under mismatch it failed: when the tail fired, the pair's drains fell
+   within 0.2 ns and coupled onto the few-femtofarad G nodes, which evened out their difference
+   (23 mV on G fell to 2 mV), so the cross-coupled pair's mismatch decided. Three of five seeds
+   at tt gave one answer for any input within +-100 mV. Wider input devices cannot help, since
+   each input may carry at most about 10 fF (Q's margin), which fixes the attenuation
+   Cs / (Cs + Cg).
+2. One auto-zeroed preamplifier ahead of the latch (gain about 7). The latch then saw the
+   preamplifier's own output offset divided only by that gain: 1 to 14 mV over the seeds.
+3. Two auto-zeroed stages, the second fed through 10 fF coupling capacitors and zeroed on its own
+   outputs. Offsets over five seeds at tt: -2.12, +1.20, -5.95, +5.11 and +2.04 mV (3.8 mV rms),
+   against the 1 mV aimed at. What is left is the charge of the minimum input switches opening
+   at CLK's fall, 1 to 2 mV on the capacitors, against 0.05 mV from the auto-zero switches. A
+   step of the switch gates one after the other halved it (1.9 mV rms) but added an error of
+   1.3 mV for 4.7 mV between the two B levels and got one nominal decision wrong, so both
+   gates ramp together.
+
+.. table:: Comparator (third design), block bench ``benches/blocks/comparator.sp``, nominal models
+
+   ============================================= =========== =========== ===========
+   figure                                        tt          slow_cold   fast_hot
+   ============================================= =========== =========== ===========
+   decision time, 1 mV, B at 0.43 and 0.95 V (ns) 11.0        13.9        10.3
+   wrong decisions, +-0.3 and +-1 mV, 0.43 to     0           0           0
+   0.95 V
+   disturbance at B, 6 MOhm + 0.5 pF, peak (mV)  0.59/0.68   0.55/0.48   0.73/1.02
+   same, differential peak (uV)                  6.8/13.2    5.0/7.2     7.5/19.2
+   load on each input, idle / clocked (fF)       7.0 / 8.2   7.6 / 8.2   6.5 / 6.7
+   sample delay after CLK, driver alone (ps)     134 (122)   200 (186)   97 (85)
+   B isolated after CLK falls (ns)               12.3        14.7        11.8
+   supply with EN high at 3.33 MHz (uA)          3.4         2.0         4.8
+   supply with EN low (nA)                       2.6         0.6         40
+   ============================================= =========== =========== ===========
+
+At 3.33 MHz one strobe reads about 60 mV of B's difference times the cutoff error before the
+attenuation of 0.46 to 0.55, so 3.8 mV of offset is about 6 % of fc, half a code step at code 8
+of the high range. Noise per decision is an estimate, 2kT / (Cs a (1 - a)) with a the
+attenuation: 2.0 to 2.4 mV rms at B, about 4 % of fc a decision before the majority of 15
+(ngspice's transient has no noise, so the runs below are noiseless). The latch's and the stages'
+own noise are not in it.
+
+The issue's case of code 0 of the low range has B near 6 MOhm, which the block bench stands in
+for with 6 MOhm and 0.5 pF: the differential disturbance there, 5 to 19 uV, is about a
+thousandth of the tone's difference at B near w0 (about 14 mV, the input's 20 mV times
+|H(w0)| = Q, an estimate from the model's response, not a run).
+
+The calibration bench
+~~~~~~~~~~~~~~~~~~~~~
+
+``benches/cal.py`` is a command bench. Its first deck runs ``lecbiquad`` from a supply ramp,
+every analog block as transistors and the core extracted, with the logic by d_cosim (Icarus,
+``make logic``): the 2 kOhm source at 0.25 V with no signal, RSTN released 2 us after the ramp,
+CAL high, and NDIV 3 on the high range (3.33 MHz) or 9 on the low range (1.11 MHz). A multiple of
+3 gives the three-level tone exactly. The deck runs for the settle count and the longest search,
+and reads DONE, CALERR and CODE5..CODE0 at its end. A second deck then reads the cutoff by AC at
+the codes around the result, three on each side and more while the nearest code lies at the
+window's edge, with the logic in its CAL-low state, and the bench prints ``code_error`` (the code
+left minus the code whose cutoff is nearest the tone) and ``cutoff_error_pct`` beside it.
+
+- d_cosim runs one analysis. A second one in the same run reported "This VVP simulation has
+  already run and can not be reused", and its outputs read 0 at an operating point (tried on a
+  two-bit mux). So the cutoff is read in its own deck, and every bench that takes an operating
+  point (``ac``, ``mono``, ``noise`` and the rest, through ``benches/common.sp``) uses
+  ``spice/lecbiquad_logic_cal0.spice``: the logic as it is with CAL low, the kit's buffers
+  driven from D5..D0 and every other output held low. Its kit cells are those of the d_cosim
+  netlist in the same order, so that a mismatch sample draws the same devices in both decks;
+  the bench prints the replica's IOUT node from both decks at the result to show it.
+- The radio's reference is a 40 MHz clipped sine through 50 Ohm. A pulse source sets four
+  breakpoints a period, at each of which ngspice cuts its step; the sine sets none. The logic
+  sees an edge at the first time point after its crossing, so the step is held to 5 ns: every
+  edge is taken, and each of the logic's output edges may come up to 5 ns late, independently.
+  Between the tone and the strobe that is up to 6 degrees at 3.33 MHz, a jitter of the
+  simulation with no bias on average; in silicon both leave flops of the same clock. With a
+  stand-in logic that toggled the tone every 100 ns, 5 ns steps took 8 s per simulated
+  microsecond at tt, and 2 ns steps with a 5 fF pin load 14.5 s.
+- A run of the high range simulates 125 us, two thirds of it the settle count.
+
+Run time of the calibration bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole filter calibrating is too slow for CI as built. The cost is in the switching of the
+comparators and the injector, not in the settle count:
+
+- Settle count, tone at its zero level: about 240 time points and 11 s of CPU per simulated
+  microsecond at tt (``rusage`` of the first 12 us, 2,834 points and 11,968 iterations, 11 ms
+  an iteration for about 1,000 devices).
+- Search at 3.33 MHz, on a copy of the deck whose logic had a settle count of 100 cycles (a
+  build for this measurement only): over the first 10 us, with the comparators replaced by
+  7 fF capacitors, 8,553 points and 2,309 rejected, 285 s; with the injector replaced by
+  1.3 fF capacitors, 11,042 points and 3,578 rejected, 417 s. That is about 1,600 to 2,000
+  points a simulated microsecond while the tone runs, some 500 a tone period.
+- The whole deck (both blocks) had not finished 15 us after 13 minutes, with gear as with
+  ``method=trap``, and had not finished 10 us after 5.5 minutes with XSPICE's default time-step
+  tolerance given back (``set xtrtol=7``; ngspice sets trtol to 1 when a circuit holds XSPICE
+  devices). Both runs were stopped there.
+
+A decision now takes 3 tone periods of settling and 7 strobes (the majority of 4), down from 15
+strobes, which halves the search (70 tone periods with the ends' check) at about twice the
+noise per decision. Even so a run at tt comes to over 40 minutes, and the rows of the locked
+file start in their order after about 30 minutes of ``mono``, so ``cal_function`` would take CI
+past 90 minutes. The ``cal`` bench therefore runs in ``calibration/lecbiquad_cal.toml``
+(``make calibration``) with its rows at every corner, and ``cal_function_tt`` and
+``cal_function`` stand in ``signoff/pending`` until a run fits. The next step is the
+comparators' and injector's transitions (their long-channel delay inverters and the
+injector's edge spikes), which set most of the points.
+
 Run time of CI
 --------------
 

@@ -159,7 +159,8 @@ make sweeps      # cutoff at every code, HD3, noise, power, step response and in
 make datasheet   # doc/datasheet.rst and its plots from build/signoff of make test and doc/sweeps/ (RUN="words")
 make logic       # the calibration logic compiled by Icarus for d_cosim, into build/logic/
 make caltable    # benches/logic/fc_table.txt, the logic testbench's cutoff against code, from the model at each corner
-make test        # pytest, then signoff run on every configuration in signoff/ (lecbiquad_cal.toml beside the others)
+make calibration # the whole filter calibrating (benches/cal.py) at every corner, low range and mismatch, outside CI
+make test        # pytest, then signoff run on every configuration in signoff/
 ```
 
 `.ci/run` installs what these use (Debian packages and a Python venv) and calls `make test`.
@@ -177,6 +178,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, and is no
 | `spice/` | hand-written top levels `lecbiquad` and `lecbiquad4`, with the n-well and wire estimates, and the logic's two netlists: by d_cosim (`lecbiquad_logic.spice`) and held with CAL low in transistors (`lecbiquad_logic_cal0.spice`) |
 | `layout/` | the Magic script that draws `lecbiquad_core`, the folding of its extraction, and the picture script |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
+| `calibration/` | the configuration of the whole filter calibrating, run outside CI |
 | `sweeps/` | the configuration of the long sweeps over the code, run outside CI, and the script that writes their tables |
 | `benches/` | ngspice testbenches of the sign-off rows (those of the cascade end in `4`, and `*_run.sp` holds what a bench of each top level shares), the command benches `drift.py`, `model.py` and `model4.py` (the models' block runs) and `cal.py` (the filter calibrating), the logic's Icarus testbench, its runner and its table in `logic/`, the block benches in `blocks/` and the device characterisation in `characterise/` |
 | `lecbiquad/` | measurements (cutoff, peaking, pole pairs, HD3 by FFT, integrated noise), the bench post-processing, and the model of both top levels (`model.py`) |
