@@ -1084,6 +1084,29 @@ left minus the code whose cutoff is nearest the tone) and ``cutoff_error_pct`` b
   microsecond at tt, and 2 ns steps with a 5 fF pin load 14.5 s.
 - A run of the high range simulates 125 us, two thirds of it the settle count.
 
+Errors designed out, and the runs not made
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench takes three options for these runs: a DC current into BHP and BLP for an offset at B
+(``--at offset_na=N``, the AC deck prints the DC difference that it leaves), another target
+(``--at ndiv=1`` for 10 MHz, where the input's RC lags 1.4 to 1.9 degrees and the tone is
+two-level), and the comparators on the buffered outputs instead of B (``--at output=1``,
+finding 19). None of these runs was made in this release, nor a run of the injector with the
+saturation bench: each takes as long as a calibration run. What stands for them now:
+
+- Offset at B: the comparator's auto-zero stores B at the 270-degree strobe, so a DC term
+  cancels in its difference by construction; the block bench shows it only through its
+  decisions at B levels from 0.43 to 0.95 V.
+- Lags: the injector's delay from TP or TN to its current is 0.15 to 0.34 ns, and the
+  comparator's sample 0.10 to 0.20 ns after CLK, behind equal two-inverter drivers: 0.05 to
+  0.15 ns between them at each corner, under 0.2 degrees at 3.33 MHz (block benches). The input's RC, 1 kOhm
+  against 0.39 to 0.52 pF, lags 0.47 to 0.63 degrees at 3.33 MHz (arithmetic), 0.6 to 0.8 %
+  of fc. The logic's tone and strobe leave flops of the same clock edge.
+- Third harmonic: at NDIV 3 the tone is three-level exactly (a third of each half period at
+  zero), which has no third harmonic.
+- Saturation with the tone on: the injector gives at most 9.1 mV a side at slow_cold (block
+  bench), against the core's 13.3 mV of margin at a 0.25 V input (``saturation`` row).
+
 Run time of the calibration bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -2,6 +2,8 @@
 """Writes lecbiquad_comparator.sch, the auto-zeroed comparator, from the size table below."""
 import pathlib
 
+from lecbiquad_core import Sheet
+
 # SIZES
 # Each device: (kind, name, drain, gate, source, w um, l um, reason) for "n" and "p", or
 # ("c", name, top, bottom, w um, l um, reason) for a MIM. An empty reason draws no note.
@@ -142,17 +144,7 @@ SECTIONS = [
 ]
 
 
-class Sheet:
-    def __init__(self):
-        self.lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-        self.labels = 0
-
-    def text(self, x, y, words, size=0.2):
-        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
-
-    def label(self, x, y, flip, net):
-        self.labels += 1
-        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} {flip} 0 {{name=l{self.labels} lab={net}}}")
+class CellSheet(Sheet):
 
     def mos(self, x, y, kind, name, drain, gate, source, w, l):
         model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
@@ -160,20 +152,20 @@ class Sheet:
         top, bottom = (drain, source) if kind == "n" else (source, drain)
         self.lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} l={l:g}u w={w:g}u ng=1 m=1 "
                           f"model={model} spiceprefix=X}}")
-        self.label(x + 20, y - 30, 2, top)
-        self.label(x - 20, y, 0, gate)
-        self.label(x + 20, y + 30, 2, bottom)
-        self.label(x + 20, y, 2, bulk)
+        self.label(x + 20, y - 30, top, 2)
+        self.label(x - 20, y, gate, 0)
+        self.label(x + 20, y + 30, bottom, 2)
+        self.label(x + 20, y, bulk, 2)
 
     def mim(self, x, y, name, top, bottom, w, l):
         self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w:g}u "
                           f"l={l:g}u m=1 spiceprefix=X}}")
-        self.label(x, y - 30, 2, top)
-        self.label(x, y + 30, 2, bottom)
+        self.label(x, y - 30, top, 2)
+        self.label(x, y + 30, bottom, 2)
 
 
 def schematic():
-    sheet = Sheet()
+    sheet = CellSheet()
     for number, (kind, net) in enumerate(PORTS):
         sheet.lines.append(f"C {{devices/{kind}.sym}} -400 {-200 + 30 * number} 0 0 {{name=p{number + 1} lab={net}}}")
     sheet.text(-400, 40, "Written by lecbiquad_comparator.py from its size table: edit the script, not this file")

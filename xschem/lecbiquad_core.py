@@ -67,16 +67,19 @@ PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VBL"), ("ipin", "VBH"), (
 
 
 class Sheet:
+    TEXT_SIZE = 0.2
+
     def __init__(self):
         self.lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
         self.labels = 0
 
-    def text(self, x, y, words, size=0.2):
+    def text(self, x, y, words, size=None):
+        size = size or self.TEXT_SIZE
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
 
-    def label(self, x, y, net):
+    def label(self, x, y, net, flip=0):
         self.labels += 1
-        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
+        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} {flip} 0 {{name=l{self.labels} lab={net}}}")
 
     def mos(self, x, y, kind, name, size, gate, top, bulk, bottom, note=""):
         w, l, ng = size[:3]

@@ -2,6 +2,8 @@
 """Writes lecbiquad_injector.sch, the tone injector, from the size table below."""
 import pathlib
 
+from lecbiquad_core import Sheet
+
 # SIZES
 # Each entry: (w um, l um, reason). An empty reason draws no note.
 PMOS_UNIT = (1, 2)
@@ -43,17 +45,8 @@ PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "REFN"), ("ipin", "EN"), (
          ("iopin", "INP"), ("iopin", "INN")]
 
 
-class Sheet:
-    def __init__(self):
-        self.lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-        self.labels = 0
-
-    def text(self, x, y, words, size=0.25):
-        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
-
-    def label(self, x, y, flip, net):
-        self.labels += 1
-        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} {flip} 0 {{name=l{self.labels} lab={net}}}")
+class CellSheet(Sheet):
+    TEXT_SIZE = 0.25
 
     def mos(self, kind, x, y, name, size, drain, gate, source, bulk):
         w, l, reason = size
@@ -61,10 +54,10 @@ class Sheet:
         top, bottom = (source, drain) if kind == "p" else (drain, source)
         self.lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} l={l:g}u w={w:g}u ng=1 m=1 "
                           f"model={model} spiceprefix=X}}")
-        self.label(x + 20, y - 30, 2, top)
-        self.label(x - 20, y, 0, gate)
-        self.label(x + 20, y + 30, 2, bottom)
-        self.label(x + 20, y, 2, bulk)
+        self.label(x + 20, y - 30, top, 2)
+        self.label(x - 20, y, gate, 0)
+        self.label(x + 20, y + 30, bottom, 2)
+        self.label(x + 20, y, bulk, 2)
         if reason:
             self.text(x + 90, y - 20, reason)
 
@@ -87,7 +80,7 @@ def inverter(sheet, x, y, name, gate, out):
 
 
 def schematic():
-    sheet = Sheet()
+    sheet = CellSheet()
     for number, (kind, net) in enumerate(PORTS):
         sheet.lines.append(f"C {{devices/{kind}.sym}} -1300 {-400 + 30 * number} 0 0 {{name=p{number + 1} lab={net}}}")
     sheet.text(-1300, -130, "Written by lecbiquad_injector.py from its size table: edit the script, not this file")
