@@ -1001,7 +1001,8 @@ therefore the sign of [BP(90) - BP(270)] - [BN(90) - BN(270)], which holds no DC
 core, its mismatch included (finding 22). CLK passes first through the injector's own
 two-inverter driver, so the sample and the tone's switching leave the logic with the same delay.
 EN (the injector's enable) powers the stages, 1.6 to 3.9 uA, only during calibration; with EN
-low the cell draws leakage, and B sees the same 6.5 to 7.6 fF whether it runs or not.
+low the cell draws leakage, its output latch is held (OUT low), and B sees the same 6.5 to
+7.6 fF whether it runs or not.
 
 Three designs were tried; the third is built.
 
@@ -1115,7 +1116,7 @@ comparators and the injector, not in the settle count:
 
 - Settle count, tone at its zero level: about 240 time points and 11 s of CPU per simulated
   microsecond at tt (``rusage`` of the first 12 us, 2,834 points and 11,968 iterations, 11 ms
-  an iteration for about 1,000 devices).
+  an iteration).
 - Search at 3.33 MHz, on a copy of the deck whose logic had a settle count of 100 cycles (a
   build for this measurement only): over the first 10 us, with the comparators replaced by
   7 fF capacitors, 8,553 points and 2,309 rejected, 285 s; with the injector replaced by
@@ -1126,15 +1127,25 @@ comparators and the injector, not in the settle count:
   tolerance given back (``set xtrtol=7``; ngspice sets trtol to 1 when a circuit holds XSPICE
   devices). Both runs were stopped there.
 
-A decision now takes 3 tone periods of settling and 7 strobes (the majority of 4), down from 15
-strobes, which halves the search (70 tone periods with the ends' check) at about twice the
-noise per decision. Even so a run at tt comes to over 40 minutes, and the rows of the locked
-file start in their order after about 30 minutes of ``mono``, so ``cal_function`` would take CI
-past 90 minutes. The ``cal`` bench therefore runs in ``calibration/lecbiquad_cal.toml``
-(``make calibration``) with its rows at every corner, and ``cal_function_tt`` and
-``cal_function`` stand in ``signoff/pending`` until a run fits. The next step is the
-comparators' and injector's transitions (their long-channel delay inverters and the
-injector's edge spikes), which set most of the points.
+No run of the ``cal`` bench has ended yet, so this release has no calibrated code to show:
+
+- With the first comparator and 15 strobes a decision, a run at tt was stopped by hand after 42
+  minutes of CPU, unfinished.
+- With the built comparator and 15 strobes, a run at tt reached the bench's time-out of 90
+  minutes (75 minutes of CPU, the machine shared with CI) unfinished.
+- A decision now takes 3 tone periods of settling and 7 strobes (the majority of 4), down from
+  15 strobes, which halves the search (70 tone periods with the ends' check) at about twice the
+  noise per decision. Runs of ``make calibration`` with it at every corner, at the low range
+  and under mismatch were started beside CI at a lower priority and stopped after about 9
+  minutes of CPU each, unfinished.
+
+From the figures above a run at tt needs over an hour of CPU, and the rows of the locked file
+start in their order after about 30 minutes of ``mono``, so ``cal_function`` would take CI past
+90 minutes. The ``cal`` bench therefore runs in ``calibration/lecbiquad_cal.toml`` (``make
+calibration``) with its rows at every corner, and ``cal_function_tt`` and ``cal_function`` stand
+in ``signoff/pending``. The next step is the comparators' and injector's transitions (their
+long-channel delay inverters and the injector's edge spikes), which set most of the points,
+and then a run of each corner to its end.
 
 Run time of CI
 --------------
@@ -1424,3 +1435,34 @@ Design failures
   ``mono`` samples on a slow day of the shared machine, 1.6 times their time of earlier runs,
   with the cascade adding about 220 s. Fix: ``tran4`` with trapezoidal steps and ``hd3_4`` from
   the operating point; the rest is not fixed ("Run time of CI").
+- The plan added half a DAC unit during each search trial. A trial at code c then reads the
+  cutoff of c + 0.5, and the search leaves floor(x - 0.5) for a target at x, one code further
+  from the nearest. Fix: the DAC takes half a unit away during trials ("Start-up calibration").
+- d_cosim inside the top level served one analysis only: a second one in the same run printed
+  "This VVP simulation has already run and can not be reused", and the logic's outputs read 0 at
+  an operating point. Fix: the benches that take an operating point use the logic held with CAL
+  low in transistors (``spice/lecbiquad_logic_cal0.spice``), and the ``cal`` bench reads the
+  cutoff in a second deck.
+- The ``cal`` bench first named the compiled logic as ``$ROOT/...`` in an included file. The
+  sign-off puts the project's root in for ``$ROOT`` in a deck, not in the decks of a command
+  bench, and ngspice lowered the case of the unsubstituted name. Fix: ``benches/cal.py`` writes
+  the d_cosim model line with the path itself.
+- The first logic registered the code from D5..D0, so with CAL low and no clock the filter
+  ignored the pins, and in reset it ran at code 0. Fix: the code mux passes the pins through no
+  flop while the search is idle (``logic_bench`` checks the code with the clock stopped).
+- The first comparator, one StrongARM latch on the sampling capacitors, decided one way for any
+  input within +-100 mV in three of five mismatch seeds. Fix: two auto-zeroed gain stages ahead
+  of the latch (3.8 mV rms of offset over five seeds, "Start-up calibration").
+- No run of the ``cal`` bench has ended: one at tt reached its 90-minute time-out, and in row
+  order its locked rows would start after 30 minutes of ``mono``. Not fixed: it runs in ``make
+  calibration`` for now ("Run time of the calibration bench"), and the rows stand in
+  ``signoff/pending``.
+- With the comparators and the logic's buffers in the netlist, the operating point of
+  ``mono``'s sample 7 at slow_cold, code 32 of the low range, failed every gmin and source step,
+  and the sample reached its 25-minute time-out (CI of df6d515, stopped there). The same deck
+  solved with the comparators replaced by capacitors, or with the code buffers bypassed, and
+  also with KLU or with ``rshunt=1e12``; the two last gave the output of the deck without
+  comparators to 0.01 mV. Fix: ``rshunt=1e12`` (1 TOhm from each node to ground) in every
+  configuration's options, since KLU breaks ``.noise``. The comparator also gained a pull-up
+  that holds its output latch with EN low (MPIDLE), which gives it one state at rest; alone it
+  did not make that operating point converge. No whole CI run has been made with the fix.

@@ -6,7 +6,9 @@ of the plan added the stopband case (9). After the first release the changed pla
 was read again by hand calculation, which added findings 10 to 14. Before the fourth-order
 cascade and the calibration, the plan's new parts were read against the figures of releases 1
 to 3, which added findings 15 to 21, and before the calibration was built its plan was read
-again against release 4's figures, which added findings 22 to 27. The rows of findings 16 to 18 are on the schematic sections
+again against release 4's figures, which added findings 22 to 27. The calibration's rows have
+no figures yet: the logic's rows are met, but no run of the ``cal`` bench has ended
+(``signoff/pending``). The rows of findings 16 to 18 are on the schematic sections
 of the cascade. The figures in the last
 column are from the CI run named in the README's results, on the extracted core, unless
 another run is named. Each line gives the failing case,

@@ -139,7 +139,9 @@ SECTIONS = [
         ("p", "MPQA", "QMID", "CLEAR", "VDD", 0.6, 0.13, ""),
         ("p", "MPQB", "Q", "QB", "QMID", 0.6, 0.13, ""),
         ("n", "MNQA", "Q", "CLEAR", "VSS", 0.15, 0.13, ""),
-        ("n", "MNQB", "Q", "QB", "VSS", 0.15, 0.13, "")]
+        ("n", "MNQB", "Q", "QB", "VSS", 0.15, 0.13, ""),
+        ("p", "MPIDLE", "QB", "EN", "VDD", 0.6, 0.13,
+         "0.6 x 0.13 um: holds QB high with EN low, so the latch has one state at rest and an operating point")]
      + inverter("MPOUT", "MNOUT", "QB", "OUT", 1, 0.5, 0.13, "1 x 0.13 um: drives the logic", "0.5 x 0.13 um")),
 ]
 

@@ -545,15 +545,21 @@ C {devices/lab_pin.sym} 4820 990 2 0 {name=l353 lab=Q}
 C {devices/lab_pin.sym} 4780 1020 0 0 {name=l354 lab=QB}
 C {devices/lab_pin.sym} 4820 1050 2 0 {name=l355 lab=VSS}
 C {devices/lab_pin.sym} 4820 1020 2 0 {name=l356 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 1140 0 0 {name=MPOUT l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 1140 0 0 {name=MPIDLE l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4820 1110 2 0 {name=l357 lab=VDD}
-C {devices/lab_pin.sym} 4780 1140 0 0 {name=l358 lab=QB}
-C {devices/lab_pin.sym} 4820 1170 2 0 {name=l359 lab=OUT}
+C {devices/lab_pin.sym} 4780 1140 0 0 {name=l358 lab=EN}
+C {devices/lab_pin.sym} 4820 1170 2 0 {name=l359 lab=QB}
 C {devices/lab_pin.sym} 4820 1140 2 0 {name=l360 lab=VDD}
-T {1 x 0.13 um: drives the logic} 4890 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 1260 0 0 {name=MNOUT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 4820 1230 2 0 {name=l361 lab=OUT}
+T {0.6 x 0.13 um: holds QB high with EN low, so the latch has one state at rest and an operating point} 4890 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 1260 0 0 {name=MPOUT l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4820 1230 2 0 {name=l361 lab=VDD}
 C {devices/lab_pin.sym} 4780 1260 0 0 {name=l362 lab=QB}
-C {devices/lab_pin.sym} 4820 1290 2 0 {name=l363 lab=VSS}
-C {devices/lab_pin.sym} 4820 1260 2 0 {name=l364 lab=VSS}
-T {0.5 x 0.13 um} 4890 1240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4820 1290 2 0 {name=l363 lab=OUT}
+C {devices/lab_pin.sym} 4820 1260 2 0 {name=l364 lab=VDD}
+T {1 x 0.13 um: drives the logic} 4890 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 1380 0 0 {name=MNOUT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4820 1350 2 0 {name=l365 lab=OUT}
+C {devices/lab_pin.sym} 4780 1380 0 0 {name=l366 lab=QB}
+C {devices/lab_pin.sym} 4820 1410 2 0 {name=l367 lab=VSS}
+C {devices/lab_pin.sym} 4820 1380 2 0 {name=l368 lab=VSS}
+T {0.5 x 0.13 um} 4890 1360 0 0 0.2 0.2 {}
