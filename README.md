@@ -84,7 +84,10 @@ yet, failed, all of them in `signoff/pending`. `signoff/lecbiquad_core.toml` gav
 | function4_reject_tt | at least 36 dB | 47.2 dB | tt | met, cascade schematic |
 | function4_pass | -3.0 to 0 dB | -1.90 to -1.22 dB | fast_hot; slow_cold | met, cascade schematic |
 | function4_reject | at least 36 dB | 45.0 dB | fast_hot | met, cascade schematic |
-| cal_function_tt, cal_function, logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | locked | none | | open: the calibration and its logic are not built (`signoff/pending`) |
+| cal_function_tt, cal_function | -1 to 1 code | none | | open: no run of the `cal` bench has ended (`signoff/pending`, `doc/design_notes.rst`, "Start-up calibration") |
+| logic_bench | 0 failures | 0 | every NDIV of both ranges, 40 and 80 MHz | met in `signoff sim signoff/lecbiquad.toml logic` on the tree of c5ec49a, not in the CI run named above |
+| logic_reset | 0 unknown outputs | 0 | reset and power-up with CLK held, reset during a search | met in the same run |
+| flow_setup_slack, flow_hold_slack, flow_violations | locked | none | | open: the logic's flow is not built (`signoff/pending`) |
 | model_fc | at most 5 % | 0.444 % | fast_hot | met, model against extracted |
 | drift (stretch) | within 15 % | 1.98 % | slow_cold, low range | met, extracted |
 | q_fit (own row) | 0.677 to 0.737 | 0.694 to 0.727 | fast_hot, code 0, high range; tt, code 63, low range | met, extracted |
@@ -146,6 +149,17 @@ run (`doc/design_notes.rst`, "Run time of CI"). The CI run of f5662d6, before th
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints: in
 this run, the cascade's `q4_b`, the locked rows of the calibration, and the calibration, its
 logic, its flow and its logic fault as parts.
+
+The start-up calibration of `lecbiquad` (release 6) is built: the tone injector, the
+auto-zeroed comparators, the logic `lecbiquad_cal` with its self-checking Icarus bench, reset
+test and planted fault, the DAC's half unit, and the `cal` bench that runs the whole filter from
+a supply ramp with the logic by d_cosim. The table above is still that of the CI run of 66315a5,
+before it. The CI run of df6d515, with the calibration's blocks attached, was stopped after
+mono's sample 7 at slow_cold timed out on a failed operating point; the fix (`rshunt`) is in
+8dce786, whose CI run had not ended when this was written. No run of the `cal` bench has ended:
+it takes over an hour of CPU at tt, so it runs in `make calibration`, outside CI, and
+`cal_function_tt` and `cal_function` stand in `signoff/pending` (`doc/design_notes.rst`,
+"Start-up calibration").
 
 ## Commands
 
