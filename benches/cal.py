@@ -13,7 +13,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CLOCK_HZ = 40e6
 NDIV = {0: 9, 1: 3}  # targets 1.11 MHz and 3.33 MHz; a multiple of 3 gives the three-level tone exactly
 SETTLE_CYCLES = {0: 15000, 1: 3300}  # the logic's settle counts
-RELEASE_S = 2e-6  # RSTN held low after the supply ramp
+RAMP_S = 1e-6  # the supply ramp of benches/source.sp
+RELEASE_S = RAMP_S + 2e-6  # RSTN rises 2 us after the ramp
 PERIODS = 7 * 10 + 6  # seven decisions of 3 settling and 7 counted periods, with margin
 WINDOW = 3  # codes on each side of the result whose cutoff AC reads
 
@@ -99,8 +100,8 @@ save v(outp) v(outn) v(inp) v(inn) v(xdut.iout) v(xdut.{side}p) v(xdut.{side}n)
 """
 
 
-def level_sources(prefix, value, bits, vdd_node="vdd"):
-    return "\n".join(f"e{prefix}{bit} {prefix}{bit} 0 {vdd_node} 0 {(value >> bit) & 1}"
+def level_sources(prefix, value, bits):
+    return "\n".join(f"e{prefix}{bit} {prefix}{bit} 0 vdd 0 {(value >> bit) & 1}"
                      for bit in reversed(range(bits)))
 
 
@@ -138,9 +139,9 @@ def top_level(folder):
 
 def cal_deck(bank, netlist, header, top):
     ndiv = target_ndiv(bank)
-    stop = RELEASE_S + 1e-6 + (SETTLE_CYCLES[bank] + PERIODS * 4 * ndiv) / CLOCK_HZ
+    stop = RELEASE_S + (SETTLE_CYCLES[bank] + PERIODS * 4 * ndiv) / CLOCK_HZ
     return CAL_DECK.format(bank=bank, ndiv=ndiv, header=header, root=ROOT, top=top, netlist=netlist,
-                           release=1e-6 + RELEASE_S, release_end=1e-6 + RELEASE_S + 1e-9,
+                           release=RELEASE_S, release_end=RELEASE_S + 1e-9,
                            ndiv_pins=level_sources("ndiv", ndiv, 8),
                            ndiv_nodes=" ".join(f"ndiv{bit}" for bit in reversed(range(8))),
                            offset=offset_source(), step=5e-9, stop=stop)
@@ -195,7 +196,7 @@ def main():
             if wanted:
                 ac_log = run_decks(folder, {f"cutoff_{wanted[0]}": ac_deck(bank, wanted, netlist, header)})
                 known.update(cutoffs(folder, wanted))
-                for name, text in ac_log.items():
+                for text in ac_log.values():
                     for level, current, offset in re.findall(r"(?m)^op (\d+) (\S+) (\S+)$", text):
                         iout_levels[int(level)] = float(current)
                         b_offsets[int(level)] = float(offset)
@@ -217,7 +218,7 @@ def main():
     print(f"nearest_error_pct = {100 * (known[nearest] / tone_hz - 1):.4g}")
     print(f"calerr = {int(result['calerr_level'] > vdd / 2)}")
     print(f"done_us = {1e6 * result['done_s']:.6g}")
-    print(f"search_us = {1e6 * (result['done_s'] - 1e-6 - RELEASE_S - SETTLE_CYCLES[bank] / CLOCK_HZ):.6g}")
+    print(f"search_us = {1e6 * (result['done_s'] - RELEASE_S - SETTLE_CYCLES[bank] / CLOCK_HZ):.6g}")
     # The replica's IOUT node at the result in both decks: equal when they draw the same sample.
     print(f"iout_tran_mv = {1e3 * result['iout_v']:.6g}")
     print(f"iout_ac_mv = {1e3 * iout_levels[code]:.6g}")

@@ -133,7 +133,6 @@ module lecbiquad_cal #(
   // CODE MUX
   // The pins reach the code through no flop, so that with CAL low, in reset or with no clock
   // the filter runs on D5..D0.
-
   assign code = state == IDLE ? d : search_code;
 
   // SEARCH

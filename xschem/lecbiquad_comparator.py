@@ -147,17 +147,8 @@ SECTIONS = [
 
 
 class CellSheet(Sheet):
-
     def mos(self, x, y, kind, name, drain, gate, source, w, l):
-        model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
-        bulk = "VSS" if kind == "n" else "VDD"
-        top, bottom = (drain, source) if kind == "n" else (source, drain)
-        self.lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} l={l:g}u w={w:g}u ng=1 m=1 "
-                          f"model={model} spiceprefix=X}}")
-        self.label(x + 20, y - 30, top, 2)
-        self.label(x - 20, y, gate, 0)
-        self.label(x + 20, y + 30, bottom, 2)
-        self.label(x + 20, y, bulk, 2)
+        self.lv_mos(x, y, kind, name, w, l, drain, gate, source, "VSS" if kind == "n" else "VDD")
 
     def mim(self, x, y, name, top, bottom, w, l):
         self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w:g}u "

@@ -93,6 +93,17 @@ class Sheet:
         if note:
             self.text(x + 40, y - 30, note)
 
+    def lv_mos(self, x, y, kind, name, w, l, drain, gate, source, bulk):
+        """One thin-oxide device ("n" or "p") with its labels on the right, source below for NMOS."""
+        model = "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos"
+        top, bottom = (drain, source) if kind == "n" else (source, drain)
+        self.lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} l={l:g}u w={w:g}u ng=1 m=1 "
+                          f"model={model} spiceprefix=X}}")
+        self.label(x + 20, y - 30, top, 2)
+        self.label(x - 20, y, gate, 0)
+        self.label(x + 20, y + 30, bottom, 2)
+        self.label(x + 20, y, bulk, 2)
+
     def mim(self, x, y, name, count, plus, minus, note=""):
         if count == 0:
             return

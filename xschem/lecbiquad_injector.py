@@ -50,14 +50,7 @@ class CellSheet(Sheet):
 
     def mos(self, kind, x, y, name, size, drain, gate, source, bulk):
         w, l, reason = size
-        model = "sg13_lv_pmos" if kind == "p" else "sg13_lv_nmos"
-        top, bottom = (source, drain) if kind == "p" else (drain, source)
-        self.lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} l={l:g}u w={w:g}u ng=1 m=1 "
-                          f"model={model} spiceprefix=X}}")
-        self.label(x + 20, y - 30, top, 2)
-        self.label(x - 20, y, gate, 0)
-        self.label(x + 20, y + 30, bottom, 2)
-        self.label(x + 20, y, bulk, 2)
+        self.lv_mos(x, y, kind, name, w, l, drain, gate, source, bulk)
         if reason:
             self.text(x + 90, y - 20, reason)
 
