@@ -80,8 +80,8 @@ test: netlist logic layout extract
 	@for config in $(CONFIGS); do begin=$$(date +%s); signoff run $$config || exit 1; \
 	  echo "$$config took $$(( $$(date +%s) - begin )) s"; done
 
-# The calibration's long runs, outside CI: the low range at its target and the high range
-# under mismatch (see doc/design_notes.rst, "Start-up calibration")
+# The whole filter calibrating, outside CI: the high range at every corner, the low range at its
+# target and the high range under mismatch (see doc/design_notes.rst, "Start-up calibration")
 calibration: netlist logic extract
 	signoff run calibration/lecbiquad_cal.toml -j 3 -v --out build/calibration
 

@@ -1447,6 +1447,10 @@ Design failures
   sign-off puts the project's root in for ``$ROOT`` in a deck, not in the decks of a command
   bench, and ngspice lowered the case of the unsubstituted name. Fix: ``benches/cal.py`` writes
   the d_cosim model line with the path itself.
+- The first logic raised the injector's EN only at the end of the settle count, but the
+  injector's currents take about 2 us to settle after EN (its PMOS bias is fed by IREF/18), longer
+  than the first trial's 3 tone periods at 3.33 MHz. Fix: EN rises on the settle count's first
+  cycle, with the tone at its zero level, and falls for one cycle at each restart.
 - The first logic registered the code from D5..D0, so with CAL low and no clock the filter
   ignored the pins, and in reset it ran at code 0. Fix: the code mux passes the pins through no
   flop while the search is idle (``logic_bench`` checks the code with the clock stopped).

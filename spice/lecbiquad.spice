@@ -25,8 +25,9 @@ xbufn VDD VSS BLP BHP OUTN IOUT lecbiquad_buffer
 * CALIBRATION FRONT END
 * The tone goes in at the inputs, and each bank's comparator watches its own B nodes, which
 * lag the tone by 90 degrees at w0. B, not the output, because the buffer's pole lags 10 to 16
-* degrees at fc. P on the comparator's plus input, so that its output is high while the cutoff
-* is below the tone.
+* degrees at fc. P goes on the comparator's plus input: by B's phase against the tone its output
+* is then high while the cutoff is below the tone, as the logic takes it (no whole run has shown
+* it yet).
 xinject VDD VSS REFN TONEEN TONEP TONEN INP INN lecbiquad_injector
 xcompareh VDD VSS TONEEN BHP BHN STROBEH CMPH lecbiquad_comparator
 xcomparel VDD VSS TONEEN BLP BLN STROBEL CMPL lecbiquad_comparator
