@@ -22,6 +22,11 @@ WINDOW = 3  # codes on each side of the result whose cutoff AC reads
 
 CAL_DECK = """lecbiquad cal: the filter calibrating from a supply ramp, range {bank}, NDIV {ndiv}
 {header}
+* After the header's options: a relative tolerance of 1e-3 takes half the time points of 1e-4,
+* and with it a gmin of 1e-11 S (10 times ngspice's) carries the transient through the step
+* that stopped at 88.4 us at tt with "timestep too small" (notes, "Run time of the calibration
+* bench"). Gear stays: trap with 1e-3 left code 2 for 6, its comparator deciding wrongly.
+.options reltol={reltol:g} gmin=1e-11
 .param code=0 range={bank} ramp=1u
 .include {top}
 .include {root}/spice/lecbiquad_logic.spice
@@ -57,8 +62,11 @@ set num_threads=1
 alter vdd dc = 0
 alter vcm dc = 0
 save v(done) v(calerr) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.iout)
++ v(xdut.half) v(xdut.toneen) v(xdut.tonep) v(xdut.tonen) v(xdut.strobe{bank_letter}) v(xdut.cmp{bank_letter})
 tran {step:g} {stop:g} 0 {step:g}
-let level = {{vdd}} / 2
+* the logic's pins and the comparator's decisions, for the notes' reading of each trial
+write calibrate.raw
+let level = {level:g}
 meas tran done_s when v(done)=level rise=1
 let last = length(v(done)) - 1
 let done_level = v(done)[last]
@@ -137,14 +145,22 @@ def top_level(folder):
     return copy
 
 
-def cal_deck(bank, netlist, header, top):
+def transient_reltol():
+    """The calibration deck's relative tolerance, or another one for the notes' check run
+    (--at reltol=X)."""
+    return float(os.environ.get("SIGNOFF_RELTOL", "1e-3"))
+
+
+def cal_deck(bank, netlist, header, top, vdd):
     ndiv = target_ndiv(bank)
     stop = RELEASE_S + (SETTLE_CYCLES[bank] + PERIODS * 4 * ndiv) / CLOCK_HZ
     return CAL_DECK.format(bank=bank, ndiv=ndiv, header=header, root=ROOT, top=top, netlist=netlist,
                            release=RELEASE_S, release_end=RELEASE_S + 1e-9,
                            ndiv_pins=level_sources("ndiv", ndiv, 8),
                            ndiv_nodes=" ".join(f"ndiv{bit}" for bit in reversed(range(8))),
-                           offset=offset_source(), step=5e-9, stop=stop)
+                           offset=offset_source(), step=5e-9, stop=stop,
+                           reltol=transient_reltol(), level=vdd / 2,
+                           bank_letter="h" if bank else "l")
 
 
 def ac_deck(bank, codes, netlist, header):
@@ -178,7 +194,7 @@ def main():
     tone_hz = CLOCK_HZ / (4 * target_ndiv(bank))
     try:
         header = header_text()
-        log = run_decks(folder, {"calibrate": cal_deck(bank, netlist, header, top_level(folder))})["calibrate"]
+        log = run_decks(folder, {"calibrate": cal_deck(bank, netlist, header, top_level(folder), vdd)})["calibrate"]
         result = echoed_values(log, "cal")
         missing = {"done_level", "calerr_level", "code", "done_s", "iout_v"} - set(result)
         if missing:

@@ -949,7 +949,7 @@ reset). SETTLE holds code 32 with HALF high for a count of its own range, 3,300 
 high range and 15,000 on the low range: 1.5 times the start-up of code 32 at slow_cold (27.3 and
 125 us, the settling of ``benches/source.sp``) at the fastest clock, 80 MHz. The injector is on
 from the count's first cycle, at its zero level. SEARCH runs the tone and the strobe of the
-selected range, and decides each bit by the majority of 15 strobes after 3 tone periods of
+selected range, and decides each bit by the majority of 7 strobes (4 agreeing) after 3 tone periods of
 settling. FINISHED holds the code with DONE high, HALF low and the injector off.
 
 - The quarter counter runs from N down to 1. A 10-bit level steps by 3 each cycle and is
@@ -1045,7 +1045,7 @@ Three designs were tried; the third is built.
 At 3.33 MHz one strobe reads about 60 mV of B's difference times the cutoff error before the
 attenuation of 0.46 to 0.55, so 3.8 mV of offset is about 6 % of fc, half a code step at code 8
 of the high range. Noise per decision is an estimate, 2kT / (Cs a (1 - a)) with a the
-attenuation: 2.0 to 2.4 mV rms at B, about 4 % of fc a decision before the majority of 15
+attenuation: 2.0 to 2.4 mV rms at B, about 4 % of fc a decision before the majority of 7
 (ngspice's transient has no noise, so the runs below are noiseless). The latch's and the stages'
 own noise are not in it.
 
@@ -1143,9 +1143,34 @@ From the figures above a run at tt needs over an hour of CPU, and the rows of th
 start in their order after about 30 minutes of ``mono``, so ``cal_function`` would take CI past
 90 minutes. The ``cal`` bench therefore runs in ``calibration/lecbiquad_cal.toml`` (``make
 calibration``) with its rows at every corner, and ``cal_function_tt`` and ``cal_function`` stand
-in ``signoff/pending``. The next step is the comparators' and injector's transitions (their
-long-channel delay inverters and the injector's edge spikes), which set most of the points,
-and then a run of each corner to its end.
+in ``signoff/pending``.
+
+Tolerances of the calibration deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs of this release's second session, all at tt with nominal models, on the machine shared
+with a CI run and up to ten other runs:
+
+- Relative tolerance. 10 us of a copy of the deck whose logic had a settle count of 100 cycles
+  (a build for this measurement only): with ``reltol=1e-4``, 18,542 time points (4,552
+  rejected), 64,976 iterations and 575 s of CPU; with ``1e-3``, 9,411 points (2,124 rejected),
+  39,065 iterations and 342 s. KLU took 5 % off either (543 and 327 s) and was not taken, since
+  it breaks ``.noise`` in the other benches. The deck now sets ``reltol=1e-3`` after the
+  header's options.
+- With ``1e-3`` alone the transient stopped at 88.44 us with "timestep too small" (trouble at
+  ``gp``), 9 ns after the fall of the tenth strobe, in the first decision; ``itl4=100`` stopped
+  at the same time. With ``method=trap`` and ``1e-3`` the run ended, but the search left code 2:
+  at code 4 the comparator read 0 in 9 of 10 strobes where B's difference between its strobes
+  was +3.2 to +4.1 mV, against a comparator that decides +-0.3 mV rightly in its block bench and
+  decided a 6 mV tone at 106 degrees rightly alone with trap and ``1e-3``. So trap's error in the
+  whole circuit decided it, and gear stays.
+- Gear with ``1e-3`` and ``gmin=1e-11`` (ten times ngspice's) ran to the end: DONE at
+  103.63 us, code 6, 50,038 time points, 3,100 s of analysis with the machine shared. Its
+  decisions: codes 32, 16 and 8 all 0 (B's difference -40, -32 and -7 mV), code 4 all 1 but the
+  first strobe (+3.0 to +4.1 mV), code 6 all 1 (+0.5 to +1.7 mV, kept), code 7 all 0 (-2.3 to
+  -3.1 mV). These are the deck's options now.
+- B's fundamental against the tone, read from the same runs: 19 degrees of lag at code 32, 39
+  at 16, 77 at 8 and 106 at 4. The tone's +1 level is centred on the strobe's fall, within 1 ns.
 
 Run time of CI
 --------------
@@ -1457,10 +1482,22 @@ Design failures
 - The first comparator, one StrongARM latch on the sampling capacitors, decided one way for any
   input within +-100 mV in three of five mismatch seeds. Fix: two auto-zeroed gain stages ahead
   of the latch (3.8 mV rms of offset over five seeds, "Start-up calibration").
-- No run of the ``cal`` bench has ended: one at tt reached its 90-minute time-out, and in row
+- No run of the ``cal`` bench had ended: one at tt reached its 90-minute time-out, and in row
   order its locked rows would start after 30 minutes of ``mono``. Not fixed: it runs in ``make
   calibration`` for now ("Run time of the calibration bench"), and the rows stand in
   ``signoff/pending``.
+- The calibration deck read its DONE and code bits against ``let level = {vdd} / 2`` in its
+  control section, where the netlist's parameter does not exist ("RHS 'vdd / 2' invalid"), so
+  every bit read 0. Fix: ``benches/cal.py`` writes the level as a number. The first run that
+  reached the end of the transient showed it.
+- With ``reltol=1e-3`` the calibration deck stopped at 88.44 us with "timestep too small", and
+  with trap its comparator decided wrongly. Fix: gear, ``reltol=1e-3`` and ``gmin=1e-11``
+  ("Tolerances of the calibration deck").
+- In the CI run of 7c4322d on a clean clone here, ``hd3`` at code 63 of the high range ran past
+  its 10 minutes and ``tran`` at code 31 its 15 minutes, both at tt, unfinished: the calibration's blocks add
+  about 40 % of CPU a time point (4 us of ``tran``: 174 s against 125 s without the comparators
+  and injector, the same time points), and the machine ran other runs beside it. Fix: 30 and 45
+  minutes.
 - With the comparators and the logic's buffers in the netlist, the operating point of
   ``mono``'s sample 7 at slow_cold, code 32 of the low range, failed every gmin and source step,
   and the sample reached its 25-minute time-out (CI of df6d515, stopped there). The same deck

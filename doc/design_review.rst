@@ -222,7 +222,7 @@ row stays in ``signoff/pending``.
        sigma) blinds a sign at each quarter period within 9 to 32 % of fc.
      - Push-pull injector (``lecbiquad_injector``); the comparator takes the difference of B
        between its 270- and 90-degree strobes, through auto-zeroed stages; each decision the
-       majority of 15 strobes.
+       majority of 7 strobes (4 agreeing) after 3 tone periods of settling.
      - ``cal_mismatch_tt`` (``make calibration``, two mismatch samples); the run with a forced
        offset at B in the notes.
    * - 23
