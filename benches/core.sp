@@ -3,6 +3,9 @@ lecbiquad core: cutoff of the core, biased and loaded by the schematic blocks
 .include ../build/netlist/lecbiquad_dac.spice
 .include ../build/netlist/lecbiquad_replica.spice
 .include ../build/netlist/lecbiquad_buffer.spice
+* the calibration's blocks, idle with CAL low, as the level above instantiates them
+.include ../build/netlist/lecbiquad_injector.spice
+.include ../build/netlist/lecbiquad_comparator.spice
 .include common.sp
 
 * The level above with its n-well estimates; the core is the drawn one, extracted.
