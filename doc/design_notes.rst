@@ -1092,8 +1092,9 @@ The bench takes three options for these runs: a DC current into BHP and BLP for 
 (``--at offset_na=N``, the AC deck prints the DC difference that it leaves), another target
 (``--at ndiv=1`` for 10 MHz, where the input's RC lags 1.4 to 1.9 degrees and the tone is
 two-level), and the comparators on the buffered outputs instead of B (``--at output=1``,
-finding 19). None of these runs was made in this release, nor a run of the injector with the
-saturation bench: each takes as long as a calibration run. What stands for them now:
+finding 19). The runs at 10 MHz and on the buffered outputs were made at tt, and the one with
+an offset stopped unfinished ("Calibrated code, first design"); none was made at the other
+corners, nor a run of the injector with the saturation bench. What stands for the rest now:
 
 - Offset at B: the comparator's auto-zero stores B at the 270-degree strobe, so a DC term
   cancels in its difference by construction; the block bench shows it only through its
@@ -1127,7 +1128,7 @@ comparators and the injector, not in the settle count:
   tolerance given back (``set xtrtol=7``; ngspice sets trtol to 1 when a circuit holds XSPICE
   devices). Both runs were stopped there.
 
-No run of the ``cal`` bench has ended yet, so this release has no calibrated code to show:
+Before the tolerances below, no run of the ``cal`` bench had ended:
 
 - With the first comparator and 15 strobes a decision, a run at tt was stopped by hand after 42
   minutes of CPU, unfinished.
@@ -1139,11 +1140,12 @@ No run of the ``cal`` bench has ended yet, so this release has no calibrated cod
   and under mismatch were started beside CI at a lower priority and stopped after about 9
   minutes of CPU each, unfinished.
 
-From the figures above a run at tt needs over an hour of CPU, and the rows of the locked file
-start in their order after about 30 minutes of ``mono``, so ``cal_function`` would take CI past
-90 minutes. The ``cal`` bench therefore runs in ``calibration/lecbiquad_cal.toml`` (``make
-calibration``) with its rows at every corner, and ``cal_function_tt`` and ``cal_function`` stand
-in ``signoff/pending``.
+With the tolerances below a run of the high range ends in 30 to 40 minutes of CPU (five runs
+at once beside a CI run, all ended within 52 minutes), and the rows of the locked file
+start in their order after about 45 minutes of ``mono``, so ``cal_function`` would take CI past
+90 minutes. The ``cal`` bench therefore still runs in ``calibration/lecbiquad_cal.toml``
+(``make calibration``) with its rows at every corner, and ``cal_function_tt`` and
+``cal_function`` stand in ``signoff/pending``, unmet ("Calibrated code, first design").
 
 Tolerances of the calibration deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1169,8 +1171,81 @@ with a CI run and up to ten other runs:
   decisions: codes 32, 16 and 8 all 0 (B's difference -40, -32 and -7 mV), code 4 all 1 but the
   first strobe (+3.0 to +4.1 mV), code 6 all 1 (+0.5 to +1.7 mV, kept), code 7 all 0 (-2.3 to
   -3.1 mV). These are the deck's options now.
+- The check with ``reltol=1e-4`` (gear, ngspice's gmin) left the same code 6, DONE at
+  103.63 us, with 87,871 time points (18,334 rejected) and 4,625 s of analysis. Its decisions
+  were those above but at code 6, where B's difference between the strobes read -0.46 to
+  +1.86 mV and the comparator 1110100111 (the last 7 counted: kept by 4 of 7), against +0.54 to
+  +1.72 mV and all 1 with ``1e-3``: code 6.5 lies near the tone, and the strobe-to-strobe spread
+  of about 1 mV is the 5 ns step's lateness of the logic's edges.
 - B's fundamental against the tone, read from the same runs: 19 degrees of lag at code 32, 39
   at 16, 77 at 8 and 106 at 4. The tone's +1 level is centred on the strobe's fall, within 1 ns.
+
+Calibrated code, first design (search on B's 90-degree point)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``cal`` bench of 8b4a23f run to its end by ``signoff sim calibration/lecbiquad_cal.toml cal
+--at range=1`` at each corner (schematic blocks, the extracted core, the high range at
+3.33 MHz), the machine shared with a CI run. Every search ended with DONE at 103.63 us and no
+CALERR, and the replica's IOUT node agreed between the transient and the AC deck within
+0.04 mV, so both decks ran the same circuit. The two mismatch samples left B's DC difference
+at 0.50 and 1.58 mV (the AC deck at the code left). The mismatch samples at slow_cold and
+fast_hot and the low range's run were stopped unfinished to keep the machine for CI.
+
+The notes' other runs at tt, made after these, one run each (the buffered outputs are below):
+
+- The 10 MHz target (``--at ndiv=1``, the two-level tone): code 22 left against the nearest
+  26, ``code_error`` -4, cutoff 13.1 % low, DONE at 91.68 us. The gap between B's 90-degree
+  point and the output's cutoff is 4 codes there.
+- The forced offset at B (``--at offset_na=2600``, about +5 mV at code 10 by the AC deck's
+  operating point before the run) stopped at 102.84 us, in the last decision, with "timestep
+  too small" at a well diode of the P output buffer: the deck's tolerances, which carried the
+  other six runs through, did not carry this one. Not rerun.
+
+.. table:: The search's code against the code whose output cutoff is nearest the tone
+
+   ================== ========= ============ ========== =============== ===============
+   run                code left nearest code code_error cutoff error    nearest's error
+   ================== ========= ============ ========== =============== ===============
+   tt                 6         8            -2         -18.13 %        +4.11 %
+   slow_cold          6         8            -2         -19.64 %        +2.10 %
+   fast_hot           5         7            -2         -27.24 %        -3.79 %
+   tt, mismatch 1     6         8            -2         -18.07 %        +4.20 %
+   tt, mismatch 2     5         8            -3         -29.16 %        +4.61 %
+   ================== ========= ============ ========== =============== ===============
+
+The search does what it was built for: every decision follows the sign of B's difference
+between the strobes (codes 32, 16 and 8 below the tone's 90-degree point, 4 above, 6 at it), and
+the check with ``reltol=1e-4`` left the same code. It misses because B's 90-degree point is not
+the output's cutoff. An AC run at the tone on the deck of the tt run, relative to 10 kHz:
+
+.. table:: B and the output at 3.33 MHz, tt, high range, against 10 kHz
+
+   ====== ============= ============= =============
+   code   B             output        output / B
+   ====== ============= ============= =============
+   5      -6.77 dB, -96 -7.08 dB, -110 -14 degrees
+   6      -4.86 dB, -88 -5.10 dB, -100 -13
+   7      -3.41 dB, -80 -3.60 dB, -91  -11
+   8      -2.53 dB, -73 -2.67 dB, -83  -10
+   9      -1.77 dB, -66 -1.89 dB, -75  -9
+   ====== ============= ============= =============
+
+B lags 90 degrees near code 5.7, where it is 5.3 dB down, not 3 dB: the phase at B is not that of
+a second-order low-pass of Q 0.707 at this frequency, and the buffer adds 10 to 14 degrees. The
+output's -3 dB point falls near code 7.6, where B lags about 75 degrees and the output about
+85. So the plan's assumption (finding 19) that B's 90-degree point is the cutoff leaves the code
+about 2 steps, 18 to 27 %, low at every corner. ``cal_function_tt`` and ``cal_function`` stay
+unmet; this is the first recorded attempt. The next attempts:
+
+1. The comparators on the buffered outputs, whose 90-degree point lies at code 7.0 at tt (one
+   step below the nearest). A run of the bench with ``--at output=1`` at tt (a copy of the top
+   level with the comparators on OUTN and OUTP, not the product) left code 7 against the
+   nearest 8: ``code_error`` -1, cutoff 6.1 % low, DONE at 103.63 us. It was not run at the other
+   corners, nor in CI with the comparators' load on the outputs.
+2. Strobes placed at the output's phase at its cutoff rather than at the tone's peaks, which
+   needs a finer phase step than NDIV 3's 30 degrees.
+3. B's phase made that of the designed low-pass at the low codes of the high range, where B is
+   5.3 dB down at its 90-degree point.
 
 Run time of CI
 --------------
@@ -1490,6 +1565,17 @@ Design failures
   control section, where the netlist's parameter does not exist ("RHS 'vdd / 2' invalid"), so
   every bit read 0. Fix: ``benches/cal.py`` writes the level as a number. The first run that
   reached the end of the transient showed it.
+- The search on B's 90-degree point leaves the code 2 steps below the one whose output cutoff
+  is nearest the tone, at every corner (``code_error`` -2, cutoff 18 to 27 % low): B lags 90
+  degrees where it is 5.3 dB down, and the output's cutoff falls where B lags about 75 degrees.
+  Not fixed: the first of three attempts, with the next ones listed in "Calibrated code, first
+  design".
+- ``benches/core.sp`` (``signoff/lecbiquad_core.toml``) included the DAC, replica and buffers
+  but not the injector and comparators that the level above gained in this release, so
+  ``core_fc_high_code63`` gave no value ("unknown subckt") in the CI run of 8b4a23f, the first
+  that reached that configuration since the calibration's blocks. Fix: it includes both, and
+  the configuration the kit's cells and ``rshunt`` (a55408d; the configuration's whole run
+  passed on that tree).
 - With ``reltol=1e-3`` the calibration deck stopped at 88.44 us with "timestep too small", and
   with trap its comparator decided wrongly. Fix: gear, ``reltol=1e-3`` and ``gmin=1e-11``
   ("Tolerances of the calibration deck").

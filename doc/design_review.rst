@@ -6,9 +6,9 @@ of the plan added the stopband case (9). After the first release the changed pla
 was read again by hand calculation, which added findings 10 to 14. Before the fourth-order
 cascade and the calibration, the plan's new parts were read against the figures of releases 1
 to 3, which added findings 15 to 21, and before the calibration was built its plan was read
-again against release 4's figures, which added findings 22 to 27. The calibration's rows have
-no figures yet: the logic's rows are met, but no run of the ``cal`` bench has ended
-(``signoff/pending``). The rows of findings 16 to 18 are on the schematic sections
+again against release 4's figures, which added findings 22 to 27. The logic's rows are met;
+the ``cal`` bench, run outside CI, leaves the code 2 steps low at every corner
+(``signoff/pending``, finding 19). The rows of findings 16 to 18 are on the schematic sections
 of the cascade. The figures in the last
 column are from the CI run named in the README's results, on the extracted core, unless
 another run is named. Each line gives the failing case,
@@ -200,8 +200,12 @@ row stays in ``signoff/pending``.
      - Each bank's comparator samples its own B nodes; its clock passes through a copy of the
        injector's driver; Q held (finding 15).
      - ``cal_function`` and ``cal_function_tt`` (``cal`` bench) with ``cal_cutoff`` beside them.
-       The run on the buffered output (``--at output=1``) is in the notes, "Start-up
-       calibration".
+       Runs of ``make calibration``'s bench on 8b4a23f, high range: ``code_error`` -2 at every
+       corner, cutoff 18 to 27 % low. The finding's premise does not hold on the built core: B
+       lags 90 degrees where it is 5.3 dB down, and the output's cutoff lies where B lags about
+       75 degrees (notes, "Calibrated code, first design"); the rows stay open. The run on the
+       buffered output (``--at output=1``, a copy of the top level) left ``code_error`` -1 and the
+       cutoff 6.1 % low at tt, at tt alone.
    * - 20
      - major
      - Integer NDIV leaves gaps of 30 to 40 % on the high range, and 40 MHz reaches 10 MHz only.
@@ -224,7 +228,9 @@ row stays in ``signoff/pending``.
        between its 270- and 90-degree strobes, through auto-zeroed stages; each decision the
        majority of 7 strobes (4 agreeing) after 3 tone periods of settling.
      - ``cal_mismatch_tt`` (``make calibration``, two mismatch samples); the run with a forced
-       offset at B in the notes.
+       offset at B in the notes. The two samples at tt left codes 6 and 5 with B's DC
+       difference at 0.50 and 1.58 mV, against 6 without mismatch; the run with +5 mV at B
+       stopped unfinished ("timestep too small").
    * - 23
      - blocker
      - One settle count for both ranges makes every run as long as the low range's (0.68 to
@@ -245,7 +251,8 @@ row stays in ``signoff/pending``.
      - major
      - The 1 kOhm source against 0.39 to 0.52 pF a side lags 1.4 to 1.9 degrees at 10 MHz.
      - The high range is calibrated at 3.33 MHz (NDIV 3), where that lag is a third.
-     - ``cal_function`` at 3.33 MHz; a run at the 10 MHz target (NDIV 1) in the notes.
+     - ``cal_function`` at 3.33 MHz; a run at the 10 MHz target (NDIV 1) in the notes: at tt
+       it left ``code_error`` -4 (cutoff 13.1 % low), the gap of finding 19 at that code.
    * - 26
      - major
      - A synchronous reset does nothing without CLK; a search started only by RSTN misses a

@@ -45,12 +45,13 @@ responses, HD3, noise and power against the code, start-up, input common mode, t
 agreement and the layout, for the second-order filter (from the CI run of f5662d6, whose figures
 for that filter are the same as below).
 
-Made by the whole `signoff run` of each configuration inside `.ci/run`, on a clean clone of
-commit 66315a5 with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
+Made by the whole `signoff run` of `signoff/lecbiquad.toml` inside `.ci/run`, on a clean clone of
+commit 8b4a23f with an empty HOME, at tt, slow_cold and fast_hot (mismatch rows: 20 fixed-seed
 samples at each corner). In `lecbiquad` the core is the drawn one, extracted by Magic with
 capacitance only (its fingers folded by `layout/merge_fingers.py`, `make extract`), with the
 n-well junctions of its drawn wells hung in `spice/lecbiquad.spice` (Magic extracts no well
-junction); the DAC, replica and buffers are schematic (xschem netlists with junction areas).
+junction); the DAC, replica, buffers, tone injector and comparators are schematic (xschem
+netlists with junction areas), and the logic is in its CAL-low state in the kit's cells.
 `lecbiquad4` is schematic throughout: both sections and its buffers, with the wire and n-well
 estimates of `spice/lecbiquad4.spice`. The sign-off's own table of this run says "met on the
 schematic" for every row, since it takes the core's extraction from the project (`extracted`
@@ -59,61 +60,65 @@ The worst value over the corners is given, with the place where it falls; for ro
 bounds, the least and the greatest. The model rows compare `lecbiquad/model.py`, on parameters
 from block runs at each corner, with the simulated filter. The verdict of
 `signoff/lecbiquad.toml` was SIGNOFF OPEN: every row of the second-order filter and every row of
-the cascade but one were met, and only `q4_b` and the rows of the calibration, which is not built
-yet, failed, all of them in `signoff/pending`. `signoff/lecbiquad_core.toml` gave SIGNOFF PASS.
+the cascade but one were met, and the logic's rows too; only `q4_b`, the calibration rows that
+run outside CI and the flow's rows, which is not built yet, failed, all of them in
+`signoff/pending`. In that CI run `signoff/lecbiquad_core.toml` failed: its core bench knew no
+injector (`core_fc_high_code63`, no value). With the fix (a55408d) the whole `signoff run` of
+`signoff/lecbiquad_core.toml` on that clone gave SIGNOFF PASS; no whole `.ci/run` has been made
+on a55408d.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| fc_low_code0 | at most 150 kHz | 46.9 kHz | fast_hot | met, extracted |
+| fc_low_code0 | at most 150 kHz | 51.7 kHz | fast_hot | met, extracted |
 | fc_low_code63 | at least 2 MHz | 2.17 MHz | slow_cold | met, extracted |
-| fc_high_code0 | at most 1.5 MHz | 483 kHz | fast_hot | met, extracted |
+| fc_high_code0 | at most 1.5 MHz | 518 kHz | fast_hot | met, extracted |
 | fc_high_code63 | at least 20 MHz | 23.0 MHz | slow_cold | met, extracted |
 | monotonic | 0 reversals of 126 | 0 in every sample | every sample | met, extracted core, DAC under mismatch |
-| msb_step | 0.5 to 1.5 LSB (3 sigma) | 0.803 to 1.253 LSB | slow_cold; fast_hot | met, extracted core, DAC under mismatch |
+| msb_step | 0.5 to 1.5 LSB (3 sigma) | 0.816 to 1.167 LSB | slow_cold; fast_hot | met, extracted core, DAC under mismatch |
 | dc_gain | -3.0 to 0 dB | -1.02 to -0.65 dB | fast_hot, code 63, low range; tt, code 0, low range | met, extracted |
-| peaking | at most 1.0 dB | 0.003 dB | tt, code 63, low range | met, extracted |
+| peaking | at most 1.0 dB | 0.007 dB | tt, code 63, low range | met, extracted |
 | hd3 | at most -40 dBc | -60.2 dBc | fast_hot | met, extracted |
 | noise | at most 300 uVrms | 169 uVrms | fast_hot | met, extracted |
-| power | at most 180 uW | 96.0 uW | tt | met, extracted |
-| saturation | at least 0 mV | 13.3 mV | slow_cold, code 63, high range | met, extracted |
+| power | at most 180 uW | 96.2 uW | tt | met, extracted |
+| saturation | at least 0 mV | 13.2 mV | slow_cold, code 63, high range | met, extracted |
 | function_pass_tt | -3.0 to 0 dB | -0.71 dB | tt | met, extracted |
-| function_reject_tt | at least 15 dB | 25.5 dB | tt | met, extracted |
-| function_pass | -3.0 to 0 dB | -0.86 to -0.71 dB | fast_hot; tt | met, extracted |
+| function_reject_tt | at least 15 dB | 25.6 dB | tt | met, extracted |
+| function_pass | -3.0 to 0 dB | -0.85 to -0.71 dB | fast_hot; tt | met, extracted |
 | function_reject | at least 15 dB | 25.0 dB | fast_hot | met, extracted |
 | function4_pass_tt | -3.0 to 0 dB | -1.52 dB | tt | met, cascade schematic |
 | function4_reject_tt | at least 36 dB | 47.2 dB | tt | met, cascade schematic |
 | function4_pass | -3.0 to 0 dB | -1.90 to -1.22 dB | fast_hot; slow_cold | met, cascade schematic |
 | function4_reject | at least 36 dB | 45.0 dB | fast_hot | met, cascade schematic |
-| cal_function_tt, cal_function | -1 to 1 code | none | | open: no run of the `cal` bench has ended (`signoff/pending`, `doc/design_notes.rst`, "Start-up calibration") |
-| logic_bench | 0 failures | 0 | every NDIV of both ranges, 40 and 80 MHz | met in `signoff sim signoff/lecbiquad.toml logic` on the tree of c5ec49a, not in the CI run named above |
-| logic_reset | 0 unknown outputs | 0 | reset and power-up with CLK held, reset during a search | met in the same run |
+| cal_function_tt, cal_function | -1 to 1 code | -2 | tt, slow_cold, fast_hot | missed, not in CI: runs of `make calibration`'s bench on 8b4a23f, schematic blocks and extracted core (`signoff/pending`) |
+| logic_bench | 0 failures | 0 | every NDIV of both ranges, 40 and 80 MHz | met |
+| logic_reset | 0 unknown outputs | 0 | reset and power-up with CLK held, reset during a search | met |
 | flow_setup_slack, flow_hold_slack, flow_violations | locked | none | | open: the logic's flow is not built (`signoff/pending`) |
-| model_fc | at most 5 % | 0.444 % | fast_hot | met, model against extracted |
-| drift (stretch) | within 15 % | 1.98 % | slow_cold, low range | met, extracted |
-| q_fit (own row) | 0.677 to 0.737 | 0.694 to 0.727 | fast_hot, code 0, high range; tt, code 63, low range | met, extracted |
+| model_fc | at most 5 % | 0.387 % | fast_hot | met, model against extracted |
+| drift (stretch) | within 15 % | 1.99 % | slow_cold, low range | met, extracted |
+| q_fit (own row) | 0.677 to 0.737 | 0.699 to 0.732 | fast_hot, code 0, high range; tt, code 63, low range | met, extracted |
 | stopband_10fc (own row) | at least 34 dB | 37.1 dB | tt, code 0, high range | met, extracted |
 | node_a_total (own row) | 0.75 to 1.25 pF | 0.881 to 1.005 pF | fast_hot, low range; slow_cold, low range | met, extracted |
-| node_b_total (own row) | 0.375 to 0.625 pF | 0.481 to 0.542 pF | fast_hot, high range; slow_cold, low range | met, extracted |
-| function_pass_low0 (own row) | -3.0 to 0 dB | -0.97 to -0.65 dB | fast_hot; tt | met, extracted |
-| function_reject_low0 (own row) | at least 15 dB | 26.2 dB | slow_cold | met, extracted |
-| hd3_code0 (own row) | at most -40 dBc | -54.7 dBc | fast_hot, low range | met, extracted |
-| model_msb_step (own row) | 0.5 to 1.5 LSB | 0.995 to 1.002 LSB | slow_cold; fast_hot | met, model (nominal) |
-| fc4_low_code0 (own row) | at most 150 kHz | 48.4 kHz | fast_hot | met, cascade schematic |
+| node_b_total (own row) | 0.375 to 0.625 pF | 0.487 to 0.550 pF | fast_hot, high range; slow_cold, low range | met, extracted |
+| function_pass_low0 (own row) | -3.0 to 0 dB | -0.94 to -0.65 dB | fast_hot; tt | met, extracted |
+| function_reject_low0 (own row) | at least 15 dB | 25.9 dB | slow_cold | met, extracted |
+| hd3_code0 (own row) | at most -40 dBc | -55.7 dBc | fast_hot, low range | met, extracted |
+| model_msb_step (own row) | 0.5 to 1.5 LSB | 0.994 to 1.004 LSB | slow_cold | met, model (nominal) |
+| fc4_low_code0 (own row) | at most 150 kHz | 52.8 kHz | fast_hot | met, cascade schematic |
 | fc4_low_code63 (own row) | at least 2 MHz | 2.22 MHz | slow_cold | met, cascade schematic |
-| fc4_high_code0 (own row) | at most 1.5 MHz | 483 kHz | fast_hot | met, cascade schematic |
-| fc4_high_code63 (own row) | at least 20 MHz | 23.7 MHz | slow_cold | met, cascade schematic |
+| fc4_high_code0 (own row) | at most 1.5 MHz | 514 kHz | fast_hot | met, cascade schematic |
+| fc4_high_code63 (own row) | at least 20 MHz | 23.8 MHz | slow_cold | met, cascade schematic |
 | dc_gain4 (own row) | -3.0 to 0 dB | -1.92 to -0.87 dB | fast_hot, code 63, high range; slow_cold, code 0, low range | met, cascade schematic |
 | peaking4 (own row) | at most 1.0 dB | 0.43 dB | slow_cold, code 63, high range | met, cascade schematic |
-| atten4 (own row) | at least 40 dB at 4 fc | 42.0 dB | fast_hot, code 0, high range | met, cascade schematic |
+| atten4 (own row) | at least 40 dB at 4 fc | 41.9 dB | fast_hot, code 0, high range | met, cascade schematic |
 | q4_a (own row) | 0.511 to 0.571 | 0.524 to 0.545 | slow_cold, code 63, low range; fast_hot, code 31, low range | met, cascade schematic |
 | q4_b (own row) | 1.277 to 1.337 | 1.185 to 1.521 | fast_hot, code 7, high range; slow_cold, code 63, high range | missed in 15 of 24 points, cascade schematic (`signoff/pending`) |
 | hd3_4 (own row) | at most -40 dBc | -43.7 dBc | fast_hot | met, cascade schematic |
 | noise4 (own row) | at most 300 uVrms | 199 uVrms | fast_hot | met, cascade schematic |
-| power4 (own row) | at most 180 uW | 141 uW | tt | met, cascade schematic |
-| saturation4 (own row) | at least 0 mV | 8.7 mV | slow_cold, code 63, high range | met, cascade schematic |
-| vds2_4 (own row) | at least 4 UT | 4.03 UT | fast_hot, low range (code 1) | met, cascade schematic |
-| model4_fc (own row) | at most 5 % | 0.559 % | slow_cold | met, model against the cascade |
-| core_fc_high_code63 (`lecbiquad_core.toml`) | at least 20 MHz | 21.6 MHz | slow_cold | met, extracted |
+| power4 (own row) | at most 180 uW | 142 uW | tt | met, cascade schematic |
+| saturation4 (own row) | at least 0 mV | 8.6 mV | slow_cold, code 63, high range | met, cascade schematic |
+| vds2_4 (own row) | at least 4 UT | 4.12 UT | fast_hot, low range | met, cascade schematic |
+| model4_fc (own row) | at most 5 % | 0.552 % | slow_cold | met, model against the cascade |
+| core_fc_high_code63 (`lecbiquad_core.toml`) | at least 20 MHz | 21.6 MHz | slow_cold | met, extracted (`signoff run` of a55408d's `lecbiquad_core.toml` on the clone above) |
 
 Q is held over the code by a complementary dummy on every M2 segment (`doc/design_notes.rst`,
 "Q over the code"); before them it spanned 0.699 to 0.851 at tt. The drawn core is clean in the
@@ -135,31 +140,32 @@ against 10.8 % for a Butterworth).
 
 | configuration | time in that run |
 |---|---|
-| `signoff/lecbiquad.toml` | 2899 s (spec 2783 s, faults 116 s) |
-| `signoff/lecbiquad_core.toml` | 66 s (pex 4 s, lvs 4 s, drc 12 s, spec 23 s, faults 23 s) |
-| whole `.ci/run`, installs included | 3009 s |
+| `signoff/lecbiquad.toml` | 6045 s (spec 5771 s, faults 273 s) |
+| `signoff/lecbiquad_core.toml` | failed (core bench); 43 s in the run of a55408d (pex 3 s, lvs 3 s, drc 9 s, spec 23 s, faults 19 s) |
+| whole `.ci/run`, installs included | 6164 s, to the failure |
 
-This run is over the 30 minutes that CI is meant to hold. The machine is shared, and on that day
-a `mono` sample took 203 to 226 s at tt with eight runs at once, where it took 133 s with two
-runs at once an hour later and 133 s in the CI run of ee0e524; `mono`, 60 locked samples, kept
-all eight cores until 1927 s. The cascade added about 2,500 core-seconds and about 220 s to the
-run (`doc/design_notes.rst`, "Run time of CI"). The CI run of f5662d6, before the cascade, took
-1449 s.
+This run is far over the 30 minutes that CI is meant to hold. The machine ran three to five
+calibration runs of `make calibration`'s bench beside it. The calibration's blocks add about
+40 % of CPU a time point to every transient of `lecbiquad` (`tran`: 4 us took 174 s against
+125 s without the comparators and injector), so `hd3` and `tran` now have 30 and 45 minutes
+(`doc/design_notes.rst`, design failures). The CI run of 66315a5, before the calibration, took
+3009 s, and that of f5662d6, before the cascade, 1449 s.
 
 Rows still unmet, and parts not built yet, are listed in `signoff/pending`, which CI prints: in
-this run, the cascade's `q4_b`, the locked rows of the calibration, and the calibration, its
-logic, its flow and its logic fault as parts.
+this run, the cascade's `q4_b`, the calibration's rows, and the logic's flow as rows and as a
+part.
 
 The start-up calibration of `lecbiquad` (release 6) is built: the tone injector, the
 auto-zeroed comparators, the logic `lecbiquad_cal` with its self-checking Icarus bench, reset
 test and planted fault, the DAC's half unit, and the `cal` bench that runs the whole filter from
-a supply ramp with the logic by d_cosim. The table above is still that of the CI run of 66315a5,
-before it. The CI run of df6d515, with the calibration's blocks attached, was stopped after
-mono's sample 7 at slow_cold timed out on a failed operating point; the fix (`rshunt`) is in
-8dce786, whose CI run had not ended when this was written. No run of the `cal` bench has ended:
-it takes over an hour of CPU at tt, so it runs in `make calibration`, outside CI, and
-`cal_function_tt` and `cal_function` stand in `signoff/pending` (`doc/design_notes.rst`,
-"Start-up calibration").
+a supply ramp with the logic by d_cosim. Its runs end in 30 to 40 minutes of CPU each, so they
+stay in `make calibration`, outside CI. On the high range at 3.33 MHz the search ends at every
+corner with DONE and no CALERR, and leaves the code 2 steps below the one whose output cutoff is
+nearest the tone (cutoff 18 to 27 % low; schematic blocks, extracted core, runs of
+`make calibration`'s bench on the tree of 8b4a23f): it finds B's 90-degree point, which on the
+built core lies 2 codes below the output's cutoff. `cal_function_tt` and `cal_function` stay in
+`signoff/pending` as a first recorded attempt (`doc/design_notes.rst`, "Calibrated code, first
+design").
 
 ## Commands
 
@@ -173,7 +179,7 @@ make sweeps      # cutoff at every code, HD3, noise, power, step response and in
 make datasheet   # doc/datasheet.rst and its plots from build/signoff of make test and doc/sweeps/ (RUN="words")
 make logic       # the calibration logic compiled by Icarus for d_cosim, into build/logic/
 make caltable    # benches/logic/fc_table.txt, the logic testbench's cutoff against code, from the model at each corner
-make calibration # the whole filter calibrating (benches/cal.py) at every corner, low range and mismatch, outside CI
+make calibration # the whole filter calibrating (benches/cal.py) at every corner, low range and mismatch, outside CI (30 to 40 minutes of CPU a run)
 make test        # pytest, then signoff run on every configuration in signoff/
 ```
 
