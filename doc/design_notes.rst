@@ -1199,7 +1199,7 @@ The notes' other runs at tt, made after these, one run each (the buffered output
 - The forced offset at B (``--at offset_na=2600``, about +5 mV at code 10 by the AC deck's
   operating point before the run) stopped at 102.84 us, in the last decision, with "timestep
   too small" at a well diode of the P output buffer: the deck's tolerances, which carried the
-  other six runs through, did not carry this one. Not rerun.
+  other eight runs through, did not carry this one. Not rerun.
 
 .. table:: The search's code against the code whose output cutoff is nearest the tone
 
@@ -1214,7 +1214,8 @@ The notes' other runs at tt, made after these, one run each (the buffered output
    ================== ========= ============ ========== =============== ===============
 
 The search does what it was built for: every decision follows the sign of B's difference
-between the strobes (codes 32, 16 and 8 below the tone's 90-degree point, 4 above, 6 at it), and
+between the strobes (at codes 32, 16 and 8 B lags the tone by less than 90 degrees, at 4 by
+more, and at 6 by about 90), and
 the check with ``reltol=1e-4`` left the same code. It misses because B's 90-degree point is not
 the output's cutoff. An AC run at the tone on the deck of the tt run, relative to 10 kHz:
 
