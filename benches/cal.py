@@ -17,6 +17,7 @@ RAMP_S = 1e-6  # the supply ramp of benches/source.sp
 RELEASE_S = RAMP_S + 2e-6  # RSTN rises 2 us after the ramp
 PERIODS = 7 * 10 + 6  # seven decisions of 3 settling and 7 counted periods, with margin
 WINDOW = 3  # codes on each side of the result whose cutoff AC reads
+BANK_LETTER = {0: "l", 1: "h"}  # the suffix of each range's nets: BL/BH, STROBEL/STROBEH, CMPL/CMPH
 
 # ---- DECKS ----
 
@@ -24,8 +25,8 @@ CAL_DECK = """lecbiquad cal: the filter calibrating from a supply ramp, range {b
 {header}
 * After the header's options: a relative tolerance of 1e-3 takes half the time points of 1e-4,
 * and with it a gmin of 1e-11 S (10 times ngspice's) carries the transient through the step
-* that stopped at 88.4 us at tt with "timestep too small" (notes, "Run time of the calibration
-* bench"). Gear stays: trap with 1e-3 left code 2 for 6, its comparator deciding wrongly.
+* that stopped at 88.4 us at tt with "timestep too small" (notes, "Tolerances of the
+* calibration deck"). Gear stays: trap with 1e-3 left code 2 for 6, its comparator deciding wrongly.
 .options reltol={reltol:g} gmin=1e-11
 .param code=0 range={bank} ramp=1u
 .include {top}
@@ -160,11 +161,11 @@ def cal_deck(bank, netlist, header, top, vdd):
                            ndiv_nodes=" ".join(f"ndiv{bit}" for bit in reversed(range(8))),
                            offset=offset_source(), step=5e-9, stop=stop,
                            reltol=transient_reltol(), level=vdd / 2,
-                           bank_letter="h" if bank else "l")
+                           bank_letter=BANK_LETTER[bank])
 
 
 def ac_deck(bank, codes, netlist, header):
-    side = "bh" if bank else "bl"
+    side = "b" + BANK_LETTER[bank]
     lines = []
     for code in codes:
         lines += [f"alter ed{bit} gain = {(code >> bit) & 1}" for bit in range(6)]
