@@ -345,6 +345,16 @@ def write(args):
         ["IREF", "in", "1 uA PTAT reference current at 27 C, into the pin"],
         ["D5..D0", "in", "static code, 0 to 63, at VDD or VSS"],
         ["RANGE", "in", "static, 0 for 150 kHz to 2 MHz, 1 for 1.5 to 20 MHz"],
+        ["CLK", "in", "reference clock up to 80 MHz, 40 MHz in every bench (``lecbiquad``)"],
+        ["RSTN", "in", "calibration logic reset, active low, asserted without a clock. It must be low while the "
+         "supply comes up, also with CAL low, or CLK must run for three cycles. Until then the code, HALF and "
+         "the tone injector are unknown (``lecbiquad``)"],
+        ["CAL", "in", "1: the code comes from the search, which starts when RSTN or CAL rises; 0: from D5..D0 "
+         "(``lecbiquad``)"],
+        ["NDIV7..NDIV0", "in", "static target: the calibration tone is f_CLK / (4 NDIV) (``lecbiquad``)"],
+        ["DONE", "out", "the search has ended and holds its code (``lecbiquad``)"],
+        ["CALERR", "out", "with DONE: the tone lies beyond code 0 or code 63 of the range (``lecbiquad``)"],
+        ["CODE5..CODE0", "out", "the code in use (``lecbiquad``)"],
     ])
 
     # CONDITIONS

@@ -881,7 +881,10 @@ output because the buffer's pole lags 10 to 16 degrees at fc (finding 19).
    pin          direction function
    ============ ========= ===============================================================
    CLK          in        reference clock, 40 MHz in every bench
-   RSTN         in        logic reset, active low, asserted without a clock
+   RSTN         in        calibration logic reset, active low, asserted without a clock. It
+                          must be low while the supply comes up, also with CAL low, or CLK
+                          must run for three cycles. Until then the code, HALF and the tone
+                          injector are unknown
    CAL          in        1: the code comes from the search, which starts when RSTN or CAL
                           rises; 0: from D5..D0, DONE low
    NDIV7..NDIV0 in        target: the tone is f_CLK / (4 NDIV)
@@ -892,7 +895,8 @@ output because the buffer's pole lags 10 to 16 degrees at fc (finding 19).
 
 The logic drives the DAC, the core and the CODE pins through the kit's ``sg13g2_buf_1``, and the
 comparators' outputs reach it through the same cell. With CAL low the code mux passes D5..D0 to
-those buffers through no flop, so the filter runs on the pins in reset and with no clock.
+those buffers through no flop, so the filter runs on the pins in reset, and after a reset with
+or without a clock.
 
 Half a unit
 ~~~~~~~~~~~

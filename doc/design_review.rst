@@ -269,6 +269,12 @@ row stays in ``signoff/pending``.
        decides.
      - The comparator's block bench at both ends of B's range and 6 MOhm (the notes); the
        ``cal`` runs.
+   * - 28
+     - major
+     - With RSTN high and no clock, code, HALF and injector follow the flops' power-up state,
+       even with CAL low.
+     - Pin tables require RSTN low at power-up, or three clocks.
+     - Icarus run from forced power-up states (commit message).
 
 Kit rules
 ---------

@@ -131,8 +131,8 @@ module lecbiquad_cal #(
     end
 
   // CODE MUX
-  // The pins reach the code through no flop, so that with CAL low, in reset or with no clock
-  // the filter runs on D5..D0.
+  // The pins reach the code through no flop, so that with CAL low, in reset, or after a reset
+  // with no clock, the filter runs on D5..D0.
   assign code = state == IDLE ? d : search_code;
 
   // SEARCH

@@ -1,7 +1,7 @@
 * lecbiquad_logic held with CAL low, in transistors
 
-* It is what the logic is with CAL at 0: the code mux passes D5..D0 to the kit's output
-* buffers, and every other output is low. Benches that take an operating point use it, since
+* It is what the logic is after a reset with CAL at 0: the code mux passes D5..D0 to the kit's
+* output buffers, and every other output is low. Benches that take an operating point use it, since
 * d_cosim serves one transient analysis only. The kit's buffers are the same instances, in the
 * same order, as in lecbiquad_logic.spice, so that a mismatch seed draws the same devices.
 .subckt lecbiquad_logic VDD VSS CLK RSTN CAL RANGE NDIV7 NDIV6 NDIV5 NDIV4 NDIV3 NDIV2 NDIV1

@@ -195,7 +195,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, and is no
 |---|---|
 | `xschem/` | leaf cells `lecbiquad_core` and `lecbiquad4_a` (written by `lecbiquad_core.py` from its size tables), `lecbiquad4_b` (written by `lecbiquad4_b.py`), `lecbiquad_dac` (with its unit, half unit and inverter), `lecbiquad_replica`, `lecbiquad_buffer`, `lecbiquad_injector`, `lecbiquad_comparator`, `lecbiquad4_buffer` |
 | `rtl/` | the calibration logic `lecbiquad_cal` (SystemVerilog) |
-| `spice/` | hand-written top levels `lecbiquad` and `lecbiquad4`, with the n-well and wire estimates, and the logic's two netlists: by d_cosim (`lecbiquad_logic.spice`) and held with CAL low in transistors (`lecbiquad_logic_cal0.spice`) |
+| `spice/` | hand-written top levels `lecbiquad` and `lecbiquad4`, with the n-well and wire estimates, and the logic's two netlists: by d_cosim (`lecbiquad_logic.spice`) and as after a reset, held with CAL low, in transistors (`lecbiquad_logic_cal0.spice`) |
 | `layout/` | the Magic script that draws `lecbiquad_core`, the folding of its extraction, and the picture script |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `calibration/` | the configuration of the whole filter calibrating, run outside CI |
@@ -220,7 +220,7 @@ truncated or garbled file fails with its name.
 | D5..D0 | in | static code, 0 to 63 |
 | RANGE | in | static, 0 for 150 kHz to 2 MHz, 1 for 1.5 to 20 MHz |
 | CLK | in | reference clock up to 80 MHz, 40 MHz in every bench (`lecbiquad`) |
-| RSTN | in | calibration logic reset, active low, asserted without a clock (`lecbiquad`) |
+| RSTN | in | calibration logic reset, active low, asserted without a clock. It must be low while the supply comes up, also with CAL low, or CLK must run for three cycles. Until then the code, HALF and the tone injector are unknown (`lecbiquad`) |
 | CAL | in | 1: the code comes from the search, which starts when RSTN or CAL rises; 0: from D5..D0 (`lecbiquad`) |
 | NDIV7..NDIV0 | in | static target: the calibration tone is f_CLK / (4 NDIV) (`lecbiquad`) |
 | DONE | out | the search has ended and holds its code (`lecbiquad`) |
